@@ -1,0 +1,18 @@
+* bench-side phase generator: 1 ns edges, 50 ohm sources, kit buffers, T = 390.625 ns
+.subckt bench_phases p1 p1d p2 p2d p2r vddd vss
+Vp1  s1  vss pulse(0 {vddd} 0      1n 1n 169n    390.625n)
+Vp1d s1d vss pulse(0 {vddd} 0      1n 1n 170.5n  390.625n)
+Vp2  s2  vss pulse(0 {vddd} 173n   1n 1n 213.6n  390.625n)
+Vp2d s2d vss pulse(0 {vddd} 173n   1n 1n 215.1n  390.625n)
+Vp2r s2r vss pulse(0 {vddd} 213n   1n 1n 173.6n  390.625n)
+R1  s1  r1  50
+R1d s1d r1d 50
+R2  s2  r2  50
+R2d s2d r2d 50
+R2r s2r r2r 50
+Xb1  p1  r1  vddd vss sg13g2_buf_2
+Xb1d p1d r1d vddd vss sg13g2_buf_2
+Xb2  p2  r2  vddd vss sg13g2_buf_2
+Xb2d p2d r2d vddd vss sg13g2_buf_2
+Xb2r p2r r2r vddd vss sg13g2_buf_2
+.ends bench_phases
