@@ -1,10 +1,11 @@
-* bench-side phase generator: 1 ns edges, 50 ohm sources, kit buffers, T = 390.625 ns
-.subckt bench_phases p1 p1d p2 p2d p2r vddd vss
-Vp1  s1  vss pulse(0 {vddd} 0      1n 1n 169n    390.625n)
-Vp1d s1d vss pulse(0 {vddd} 0      1n 1n 170.5n  390.625n)
-Vp2  s2  vss pulse(0 {vddd} 173n   1n 1n 213.6n  390.625n)
-Vp2d s2d vss pulse(0 {vddd} 173n   1n 1n 215.1n  390.625n)
-Vp2r s2r vss pulse(0 {vddd} 213n   1n 1n 173.6n  390.625n)
+* bench phase generator: 1 ns edges, 50 ohm sources into kit buffers
+* tp1 and tp2 stretch p1 and p2 for the step benches; the defaults give T = 390.625 ns.
+.subckt bench_phases p1 p1d p2 p2d p2r vddd vss params: tp1=170n tp2=214.625n
+Vp1  s1  vss pulse(0 {vddd} 0           1n 1n {tp1-1n}        {tp1+tp2+6n})
+Vp1d s1d vss pulse(0 {vddd} 0           1n 1n {tp1+0.5n}      {tp1+tp2+6n})
+Vp2  s2  vss pulse(0 {vddd} {tp1+3n}    1n 1n {tp2-1n}        {tp1+tp2+6n})
+Vp2d s2d vss pulse(0 {vddd} {tp1+3n}    1n 1n {tp2+0.5n}      {tp1+tp2+6n})
+Vp2r s2r vss pulse(0 {vddd} {tp1+43n}   1n 1n {tp2-41n}       {tp1+tp2+6n})
 R1  s1  r1  50
 R1d s1d r1d 50
 R2  s2  r2  50
