@@ -42,10 +42,14 @@ Xw6 botn 0 cparasitic c=10f
 
 * a 100 GOhm shunt on every node gives the floating switched-cap nodes a DC path for the operating point
 .option rshunt=1e11
+* start both integrators' floating plates at VCM, as they are in steady state
+.ic v(xint1.xp)={vdd/2} v(xint1.xn)={vdd/2} v(xint1.cip)={vdd/2} v(xint1.cin)={vdd/2}
++ v(xint2.xp)={vdd/2} v(xint2.xn)={vdd/2} v(xint2.cip)={vdd/2} v(xint2.cin)={vdd/2}
 .tran 1n {8*tl}
 .control
 save v(vdd) v(p2) v(dd) v(x1p) v(x1n)
 run
 wrdata int1_step.txt v(vdd) v(p2) v(dd) v(x1p) v(x1n)
+rusage time
 .endc
 .end

@@ -28,9 +28,10 @@ Xinvpp outp gp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * p side: integrating cap
 * CI1 = 16 Cu, its output plate floats in p1 and keeps x1
+* It stays on the output until p1 rises, so x1 holds while int2 and the adder sample it on the p2 edge.
 Xcip   xp cip cap_cmim w=7.9u l=126.4u
-Xcopn  cip p2  outp vss sg13_lv_nmos w=3u l=0.3u ng=1
-Xcopp  cip p2b outp vdd sg13_lv_pmos w=6u l=0.3u ng=2
+Xcopn  cip p1b outp vss sg13_lv_nmos w=3u l=0.3u ng=1
+Xcopp  cip p1  outp vdd sg13_lv_pmos w=6u l=0.3u ng=2
 
 * p side: common-mode caps
 * Cm = 3 Cu to each output: the common mode falls by 16/22 a clock, the difference cancels
@@ -65,8 +66,8 @@ Xinvnp outn gn vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * n side: integrating cap
 Xcin   xn cin cap_cmim w=7.9u l=126.4u
-Xconn  cin p2  outn vss sg13_lv_nmos w=3u l=0.3u ng=1
-Xconp  cin p2b outn vdd sg13_lv_pmos w=6u l=0.3u ng=2
+Xconn  cin p1b outn vss sg13_lv_nmos w=3u l=0.3u ng=1
+Xconp  cin p1  outn vdd sg13_lv_pmos w=6u l=0.3u ng=2
 
 * n side: common-mode caps
 Xcmon  xn mon cap_cmim w=7.9u l=23.7u

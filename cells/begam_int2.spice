@@ -29,9 +29,10 @@ Xinvpp outp gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * p side: integrating cap
 * CI2 = 4 Cu, its output plate floats in p2 and keeps x2
+* It stays on the output until p2 rises, so x2 holds while the adder's x2 switches open on the p1 edge.
 Xcip   xp cip cap_cmim w=7.9u l=31.6u
-Xcopn  cip p1  outp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-Xcopp  cip p1b outp vdd sg13_lv_pmos w=3u l=0.3u ng=1
+Xcopn  cip p2b outp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+Xcopp  cip p2  outp vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * p side: common-mode caps
 * Cm = 1 Cu to each output: the common mode falls by 4/6 a clock
@@ -68,8 +69,8 @@ Xinvnp outn gn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * n side: integrating cap
 Xcin   xn cin cap_cmim w=7.9u l=31.6u
-Xconn  cin p1  outn vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-Xconp  cin p1b outn vdd sg13_lv_pmos w=3u l=0.3u ng=1
+Xconn  cin p2b outn vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+Xconp  cin p2  outn vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * n side: common-mode caps
 Xcmon  xn mon cap_cmim w=7.9u l=7.9u
