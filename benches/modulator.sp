@@ -1,29 +1,14 @@
 * begam modulator: mean output over 128 clocks after 16 clocks of warm-up
-.include benches/phases.spice
-.include netlist/begam_modulator.spice
 .param level=0
+.include benches/modulator_bench.spice
 
-* supplies and references
-Vdd  vdd  0 {vdd}
-Vddd vddd 0 {vddd}
-Vcm  vcms 0 {vdd/2}
-Rcm  vcms vcm 1k
-
-* input, 1 kOhm per side
-Vip ips 0 {vdd/2 + level*vdd/2}
-Vin ins 0 {vdd/2 - level*vdd/2}
-Rip ips inp 1k
-Rin ins inn 1k
-
-Xphases p1 p1d p2 p2d p2r vddd 0 bench_phases
-Xdut inp inn vcm p1 p1d p2 p2d p2r code_du code_dd vdd vddd 0 begam_modulator
-
-.tran 1n 56.25u
+.tran 1n 56.25u 0 10n
 .control
 save v(code_du) v(code_dd) v(vdd) v(ips) v(ins) vdd#branch vcm#branch
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u
-meas tran level_v avg v(ips,ins) from=1u to=2u
+let input = v(ips) - v(ins)
+meas tran level_v avg input from=1u to=2u
 meas tran idd_avg avg vdd#branch from=6.25u to=56.25u
 meas tran icm_avg avg vcm#branch from=6.25u to=56.25u
 
@@ -43,5 +28,6 @@ let analog_power_uw = -1e6*(vdd_v*idd_avg + vdd_v/2*icm_avg)
 print mean_fs
 print mean_error_fs
 print analog_power_uw
+rusage time
 .endc
 .end

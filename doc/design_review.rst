@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. The findings below were fixed in the plan. The last column says whether the test or run that covers each finding exists in the project yet.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan, and each landing is read the same way. This page keeps every finding, what we did about it and the bench or run that shows it. The last column says whether that bench or run exists in the project now.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 8 25 25 12
 
    * - Failing case
      - Severity
@@ -13,29 +17,29 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Exists
    * - int2 and the adder could not settle in cascade within p1 at slow, so the effective f1 and f2 fell to about 0.9 and 0.7
      - major
-     - Adder units Ca = Cu/4 so its load on int2 is one Cu, int2 at half of int1's size and current, sum within 1 % at the strobe
-     - adder_step at every corner, sum error at the strobe
-     - no
-   * - CM overshoot rows had no step, startup read a CM that flips each phase, int1's final value read too early, decision time with the latch already in the right state
+     - Adder units Ca = Cu/4, so its load on int2 is one Cu, int2 at half of int1's inverter, sum within 1 % at the strobe
+     - adder_step at every corner prints strobe_error_pct (0.017 % at slow)
+     - yes
+   * - The common-mode overshoot rows had no step, startup read a common mode that flips each phase, int1's final value was read too early, and a decision time could start with the latch already in the right state
      - critical
-     - 50 mV CM step, CM read at the end of each valid phase, final value from a 1 us p2, latch set opposite before each timed decision
-     - int1_step, int2_step, startup and comparator decks
-     - no
+     - A 50 mV common-mode step, common mode read at the end of each valid phase, final value from a 1 us phase, latch set opposite before each timed decision
+     - int1_step, int2_step, startup and comparator benches; tests/test_waveform.py and tests/test_startup.py check the measurements on known waveforms
+     - yes
    * - The quantization line used the linear formula although the three-level quantizer overloads
      - major
      - Quantization taken from the iterated loop
-     - make budget against the ideal loop
+     - make budget, against the ideal loop
      - no
    * - The idle-row budget booked half of the window end effect
      - major
      - Input-referred offset after auto-zero limited to 2 mV
-     - idle deck prints x1 at the window edges
-     - no
+     - idle bench prints x1 at the window edges and the end effect
+     - yes
    * - Swing bounds and int1's worst step were understated
      - minor
-     - Swings from the iterated loop, int1_step uses the wrong extreme level for 40 ns and then the opposite one
-     - int1_step at every corner
-     - no
+     - Swings from the iterated loop, int1_step takes the wrong extreme level for 40 ns and then the opposite one
+     - int1_step at every corner; model histograms later
+     - int1_step yes, histograms no
    * - Window effects used up most of the model agreement row
      - minor
      - The model starts from the transistor run's integrator states, with its noise off
@@ -44,10 +48,71 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - The CPU budget did not add up
      - minor
      - 1 ns steps or more, 16 clocks of warm-up, faults on short benches, no run over 12 CPU minutes
-     - CI prints each bench's CPU time
+     - every deck prints its analysis time, and CI lists it per bench
      - yes
-   * - Comparator thresholds move with the adder's common mode, which a centred comparator bench hides
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 25 25 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - With one shared tail, a four-input StrongARM balances only where the signal and reference common modes match, so an adder common-mode error d moves each threshold by about 2d, and a centred comparator bench hides it
      - major
-     - Separate tails for the input and reference pairs, and the comparator deck sweeps the input common mode over +-40 mV
-     - comparator deck (threshold at three common modes)
-     - no
+     - Separate tails for the input and reference pairs, and the comparator bench finds both thresholds at the centre and at +-40 mV of input common mode, through the adder's output impedance
+     - comparator bench (threshold_error_mv is the worst over the three common modes)
+     - yes
+
+First landing
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 25 25 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - L1. begam_clocks drove every phase inverted (three inverters on each true output)
+     - critical
+     - Two stages to each true output, one smaller stage to its complement
+     - clocks bench prints each output's polarity and delay; int1_step runs through begam_clocks
+     - yes
+   * - L2. The x1 feedforward entered the adder with the wrong sign, giving NTF poles at 1 +- j
+     - critical
+     - int1 and int2 are now non-inverting on each side (the p-side input drives outp), so the adder's u and x1 branches take their own side and only x2 is crossed
+     - int1_step and int2_step print gain_sign, adder_step prints sign_u, sign_x1 and sign_x2 (all +1); the modulator at +0.5 FS gives a positive mean
+     - yes
+   * - L3. int1's inverters drew 2.9 times their power budget
+     - major
+     - Sized from the settling row at slow: n 1.4u/1u, p 4u/1u (0.11 % at slow against 0.5 %)
+     - int1_step at every corner, analog_power in the modulator bench
+     - yes
+   * - L4. The inverter gives about 30 dB, against the 40 dB that the budget assumes
+     - major
+     - Longer channels do not help through the offset capacitor (32 dB at L = 1u, no more at 2u or 3u). We keep it and carry the measured gains (b = 0.48, a2 = 0.47, adder 10 % low) into the model
+     - int1_step, int2_step and adder_step print the effective coefficients
+     - yes, the model later
+   * - L5. int1's output common mode needed about 30 clocks from the operating point
+     - major
+     - Common-mode caps of 3 Cu (16/22 a clock instead of 16/18), and the benches start the floating plates at VCM
+     - startup bench at every corner
+     - yes
+   * - L6. int1's auto-zero switch and xp reset opened on the same phase
+     - minor
+     - The xp reset is released on p1d in int1 and on p2d in int2, after the auto-zero switch. The adder has only p2r, so its reset switch is made minimum size
+     - int1_step, adder_step
+     - yes
+   * - L7. Blocks landed with no run behind their comments
+     - process
+     - Each block runs on its own bench before the next is built, and its figures go into its comments with the command that made them
+     - the cells' comments
+     - yes

@@ -1,3 +1,41 @@
 # Design failures
 
-No block has been simulated yet, so no design failure has been met. Each one found from now on gets a short note here with its cause and fix.
+Each note gives what failed, the cause and the fix, with the run that showed it.
+
+## int1 settled too slowly at slow
+
+The first resized int1 (inverter n 0.7u/1u, p 2u/1u) left 3.8 % of its step after 170 ns at slow (`signoff sim signoff/begam.toml int1_step --corner slow`). The loop time constant was 45 ns, because the load is CI1 in series with CS1 and both common-mode caps, plus int2 and the adder, at a feedback factor of about 0.5. We doubled the inverter (n 1.4u/1u, p 4u/1u) and the offset capacitor (4 Cu), which gives 0.11 % at slow.
+
+## Inverter gain stays near 32 dB
+
+Through its offset capacitor the inverter gives 30 to 32 dB at every corner, for L from 0.5u to 3u (a sweep of six sizes at tt, slow and fast). Longer channels raise the intrinsic gain a little but add gate and Miller capacitance against the offset capacitor. We kept L = 1u. int1_step measures b = 0.48 instead of 0.5, int2_step a2 = 0.47 instead of 0.5, and adder_step puts the sum about 10 % under nominal. These gains go into the model rather than being trimmed in the capacitors.
+
+## The loop's x1 path had the wrong sign
+
+In the first drafts int1's p-side input drove its n output, so x1 entered the adder inverted and the loop had NTF poles at 1 +- j. We renamed the outputs so that int1 and int2 are non-inverting on each side. int1_step and int2_step print gain_sign = 1, and adder_step prints +1 for each branch.
+
+## The operating point failed with every phase low
+
+With every phase low, the integrators' plates and gates are held only by off switches, and ngspice's gmin and source stepping both failed. The benches now put a 100 GOhm shunt on every node (`.option rshunt=1e11`, 6 pA at mid-rail, 6 uV over a phase on the offset capacitor) and start the floating integrator plates at VCM with `.ic`. adder_step and startup start from zero with `uic`.
+
+## Outputs released on the edge where the next stage samples
+
+int2 opened its integrating capacitor on the p1 edge on which the adder's x2 switches open, so x2 jumped by about 0.2 V while the adder still looked at it (about 1 % of the sum). int1 did the same on the p2 edge, where int2 and the adder sample x1. Each integrator now keeps its integrating capacitor on the output until its own auto-zero phase begins (int1 until p1 rises, int2 until p2 rises).
+
+## Common mode started far from VCM
+
+With the integrating capacitor on the output at the operating point, int1's output common mode started at 1.08 V and closed on VCM by the common-mode factor of 16/22 a clock, so the common-mode step in int1_step was buried in the drift. The `.ic` above fixes the start. The common-mode step is also read against a quiet clock, because the adder's sampling kicks int1's common mode by a few mV every clock.
+
+## Comparator kickback moves the held sum
+
+The held adder output moves by 4 to 7 % of its step between the strobe and p2r, 1 to 5 ns after the comparators' clock rises, while they are still deciding (`signoff sim signoff/begam.toml adder_step`, hold_error_pct). The decision is taken on a sum already moved by the kickback, so the effective thresholds move. This is open; the comparator bench drives its inputs through 20 kOhm and 50 fF to stand for the adder.
+
+## Simulation time
+
+The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns maximum step), so the 272-clock idle run would take over 20 minutes. An 8-clock start-up run took 47 s that way and 13.5 s with reltol 1e-3, trapezoidal integration and a 10 ns maximum step, with the same common-mode readings to 0.1 mV. The long decks use those settings; the step decks keep reltol 1e-4 where their figures need it.
+
+## Clock, decoder and DAC drafts
+
+- The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
+- The decoder's break-before-make fed back its true outputs, but the complements switch last, so the margin was one gate delay. It now feeds back the complements, and each select also waits until the other two codes are low, so two selects cannot start together when the code changes on the p2 edge.
+- The DAC's mid-rail transmission gates use L = 0.3u: at slow a gate of 1u and 2u measures 27 kOhm at L = 0.13u, 8.5 kOhm at 0.3u and 12.6 kOhm at 1u.
