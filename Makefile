@@ -1,23 +1,32 @@
 # begam: make typ, make corners, make test
 PYTHON ?= python3
 CONFIG := signoff/begam.toml
+SIM := signoff sim $(CONFIG)
 
-.PHONY: test typ corners idle comparator steps
+.PHONY: test typ corners idle startup comparator steps blocks
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 typ:
-	signoff sim $(CONFIG) modulator --corner tt
+	$(SIM) modulator --corner tt --out build/typ
 
 corners:
-	for corner in tt slow fast; do signoff sim $(CONFIG) modulator --corner $$corner || exit 1; done
+	for corner in tt slow fast; do $(SIM) modulator --corner $$corner --out build/corners-$$corner || exit 1; done
 
 idle:
-	signoff sim $(CONFIG) idle --corner tt
+	$(SIM) idle --corner tt --out build/idle
+
+startup:
+	for corner in tt slow fast; do $(SIM) startup --corner $$corner --out build/startup-$$corner || exit 1; done
 
 comparator:
-	signoff sim $(CONFIG) comparator --corner slow
+	$(SIM) comparator --corner slow --out build/comparator
 
 steps:
-	for bench in int1_step int2_step adder_step; do signoff sim $(CONFIG) $$bench --corner slow || exit 1; done
+	for bench in int1_step int2_step adder_step; do \
+	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner --out build/$$bench-$$corner || exit 1; done; \
+	done
+
+blocks:
+	for bench in clocks dac; do $(SIM) $$bench --corner slow --out build/$$bench || exit 1; done

@@ -45,6 +45,8 @@ def figures(time, vectors, phase, switch=None, step_clock=None):
     half = vdd / 2
     starts = edges(time, vectors[phase], half, True)
     ends = edges(time, vectors[phase], half, False)
+    if vectors[phase][0] > half:
+        starts.insert(0, float(time[0]))
     if switch is None:
         if step_clock is None or step_clock >= len(starts):
             raise ValueError("no step clock")

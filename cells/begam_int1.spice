@@ -1,5 +1,12 @@
 * begam_int1: first integrator, samples in p1, integrates in p2
 * The p-side input drives outp: outp gains b (inp - botp level) each period, so x1 = +b sum(u - v).
+*
+* signoff sim signoff/begam.toml int1_step --corner tt|slow|fast, schematic, loaded by int2 and the adder:
+*   corner  settling error  overshoot  cm overshoot  x1 step for u - v = 1.5 FS
+*   tt      0.003 %         0.011 %    0.49 %        0.722 FS (b = 0.48)
+*   slow    0.110 %         0.002 %    0.35 %        0.724 FS
+*   fast    0.006 %         0.015 %    0.57 %        0.714 FS
+* Inverter at its trip point: 17.3 uA at tt, 9.3 uA at slow, 30.5 uA at fast.
 .subckt begam_int1 inp inn botp botn outp outn vcm p1 p1b p1d p1db p2 p2b vdd vss
 
 * p side: sampling

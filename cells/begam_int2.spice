@@ -1,5 +1,12 @@
 * begam_int2: second integrator, samples x1 in p2, integrates in p1
 * The p-side input drives outp: outp gains a2 (inp - vcm) each period, so x2 = +a2 sum(x1).
+*
+* signoff sim signoff/begam.toml int2_step --corner tt|slow|fast, schematic, loaded by the adder and quantizer:
+*   corner  settling error  overshoot  cm overshoot  x2 step for x1 = 0.5 FS
+*   tt      0.002 %         0.002 %    0.010 %       0.241 FS (a2 = 0.48)
+*   slow    0.011 %         0.001 %    0.007 %       0.241 FS
+*   fast    0.013 %         0.013 %    0.018 %       0.239 FS
+* Inverter at its trip point: 8.8 uA at tt, 4.6 uA at slow, 15.7 uA at fast.
 .subckt begam_int2 inp inn outp outn vcm p1 p1b p2 p2b p2d p2db vdd vss
 
 * p side: sampling
