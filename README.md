@@ -17,7 +17,25 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 Every figure below comes from the schematic (no block is drawn yet), with the command that made it. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; the rows that are not met, or not built, stand in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | Figure (schematic) | Corners | Run |
+|---|---|---|---|---|
+| mean_error | 0.03 FS | 0 FS at -0.5, 0 and +0.5 FS (each mean exactly the input) | tt, slow, fast | `signoff sim signoff/begam.toml modulator --corner tt` (and slow, fast) |
+| analog_power | 150 uW | 74.6 uW | tt | the same modulator runs |
+| idle_mean | 0.01 FS | 0 FS (the loop idles at DN, x1 = 0 at both window edges) | tt | `signoff sim signoff/begam.toml idle --corner tt` |
+| startup | 32 clocks | 1 clock | tt, slow, fast | `signoff sim signoff/begam.toml startup --corner tt` (and slow, fast) |
+| int1_settling | 0.5 % | 0.003 %, 0.110 %, 0.006 % | tt, slow, fast | `signoff sim signoff/begam.toml int1_step --corner tt` (and slow, fast) |
+| int1_overshoot | 10 % | 0.011 %, 0.002 %, 0.015 % | tt, slow, fast | the same int1_step runs |
+| int1_cm_overshoot | 10 % | 0.49 %, 0.35 %, 0.57 % | tt, slow, fast | the same int1_step runs |
+| int2_overshoot | 10 % | 0.002 %, 0.001 %, 0.013 % | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner tt` (and slow, fast) |
+| int2_cm_overshoot | 10 % | 0.006 %, 0.007 %, 0.018 % | tt, slow, fast | the same int2_step runs |
+| adder_overshoot | 10 % | 0.015 %, 0.003 %, 0.095 % | tt, slow, fast | `signoff sim signoff/begam.toml adder_step --corner tt` (and slow, fast) |
+| threshold_error | 60 mV | CMP_THRESHOLD | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
+| decision_time | 40 ns | CMP_DECISION | slow, 0 and 85 C, 40 samples | the same comparator runs |
+| comparator_energy (stretch) | 150 fJ | 141 fJ | tt | `signoff sim signoff/begam.toml comparator --corner tt` |
+| peak_sndr, dynamic_range, model_agreement | | none: the model is not built yet | | pending |
+| decimator rows | | none: the decimator is not built yet | | pending |
+
+The three columns of a row are tt, slow and fast in that order. The rows ask for the extracted core where the specification says so; no block is drawn yet, so every figure here is from the schematic with estimated wire loads, and the layouts stand in signoff/pending. The adder's gains sit about 10 % under their nominal values and int1's b at 0.48 (adder_step and int1_step print them), because the inverters give about 32 dB; the model will carry these measured gains.
 
 ## Set-up
 

@@ -39,3 +39,14 @@ The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
 - The decoder's break-before-make fed back its true outputs, but the complements switch last, so the margin was one gate delay. It now feeds back the complements, and each select also waits until the other two codes are low, so two selects cannot start together when the code changes on the p2 edge.
 - The DAC's mid-rail transmission gates use L = 0.3u: at slow a gate of 1u and 2u measures 27 kOhm at L = 0.13u, 8.5 kOhm at 0.3u and 12.6 kOhm at 1u.
+
+## Comparator
+
+- With one tail per pair, each pair's gm followed its own common mode, and the +-95 mV of signal on each side saturated it. Every input transistor now has its own rhigh degeneration and tail switch, so each branch is a near-linear V-to-I converter and the common mode cancels between the drain nodes. At slow the thresholds move by about +-5 mV over VDD/2 +- 40 mV, at fast by about 18 mV.
+- A long clocked tail next to the sources threw them to 2.4 V at the clock edge. The tail switches now sit at the ground end, under the resistors.
+- A switch on the drain side let charge sharing drop the drain nodes at the strobe, so the latch fired at once. It was taken out.
+- Inputs of W 4u, L 1u (about 55 fF of gate) kicked the 20 kOhm source down by 130 mV while the stiff ladder taps held, which put the thresholds 100 mV off. Smaller inputs and a lower branch current fixed it.
+- The NAND latch loaded the two outputs differently in its two states, which gave more than 2 mV of hysteresis. Inverter pairs now sit between the core and the latch.
+- With minimum-size latch devices the threshold error reached 54 mV in 8 samples, because the degenerated branches give little gain before the latch takes over. The latch devices are now about 1 um^2.
+- The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
+- At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. The comparator deck sets reltol 1e-4 for itself.
