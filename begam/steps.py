@@ -6,7 +6,8 @@ one, and the step starts at that switch (dd rising). int2: the step is a full-sc
 x1 sample, and starts with its integrating phase. In both, two clocks after the
 step a 50 mV common-mode step lands on both bottom plates. Its response is the
 common mode of that clock less the one of the quiet clock before it, so the kicks
-that every clock has cancel.
+that every clock has cancel. A response under 5 % of VDD (or 2 mV of common mode)
+reads as 100 %, so an integrator that does not move fails its rows.
 """
 
 import os
@@ -14,9 +15,10 @@ import sys
 
 import numpy as np
 
-from begam.waveform import crossing, read_wrdata, step_figures, value_at
+from begam.waveform import NO_RESPONSE_PCT, crossing, read_wrdata, step_figures, value_at
 
 SETTLE_NS = 170.0
+MIN_CM_STEP = 0.002
 FINAL_GUARD_NS = 2.0
 INT2_STEP_CLOCK = 5
 BENCHES = {
@@ -72,10 +74,11 @@ def figures(time, vectors, phase, switch=None, step_clock=None):
     offsets = time[(time >= stepped) & (time <= stepped + length)] - stepped
     response = np.interp(stepped + offsets, time, common) - np.interp(quiet + offsets, time, common)
     cm_step = response[-1]
-    if abs(cm_step) < 0.002:
-        raise ValueError(f"common-mode step of {cm_step:g} V: nothing to judge")
-    beyond = (response - cm_step) * np.sign(cm_step)
-    cm_overshoot = max(0.0, float(beyond.max())) / abs(cm_step) * 100
+    if abs(cm_step) < MIN_CM_STEP:
+        cm_overshoot = NO_RESPONSE_PCT
+    else:
+        beyond = (response - cm_step) * np.sign(cm_step)
+        cm_overshoot = max(0.0, float(beyond.max())) / abs(cm_step) * 100
 
     return {
         "settling_error_pct": step["settling_error_pct"],

@@ -48,11 +48,15 @@ def crossing(time, signal, level, after, rising=True):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
 
 
+NO_RESPONSE_PCT = 100.0
+
+
 def step_figures(time, signal, start, check, end, min_step):
     """Settling error at 'check' and overshoot, in % of the step.
 
     The step runs from the value at 'start' to the final value, taken at 'end'.
-    A step smaller than min_step is refused, so a flat response never passes.
+    A step smaller than min_step means the block did not respond, and both figures
+    read 100 %, so a flat response fails every limit.
     """
     if not start < check < end:
         raise ValueError("expected start < check < end")
@@ -60,7 +64,7 @@ def step_figures(time, signal, start, check, end, min_step):
     final = value_at(time, signal, end)
     step = final - initial
     if abs(step) < min_step:
-        raise ValueError(f"step of {step:g} is below {min_step:g}: nothing to judge")
+        return {"settling_error_pct": NO_RESPONSE_PCT, "overshoot_pct": NO_RESPONSE_PCT, "step": step}
     window = (time >= start) & (time <= end)
     beyond = (signal[window] - final) * np.sign(step)
     overshoot = max(0.0, float(beyond.max())) / abs(step) * 100

@@ -27,11 +27,11 @@ Xcmpb yn yp vrefh vrefl clk b bb vddc 0 begam_comparator
 
 .control
 * A few mismatch samples stopped with "timestep too small" during regeneration, near
-* a threshold. A 1 TOhm shunt on every node (1 pA at most) removed most of them, and a
-* current tolerance of 100 pA with more iterations a timepoint the rest. At reltol 1e-3
-* the bisection moved thresholds by up to 6 mV, so the deck keeps 1e-4.
+* a threshold, whatever the tolerances and shunts. First-order integration (maxord 1)
+* ran every one of them, at about twice the CPU time. At reltol 1e-3 the bisection
+* moved thresholds by up to 6 mV, so the deck keeps 1e-4.
 option rshunt=1e12
-option reltol=1e-4 vntol=1e-6 abstol=1e-10 itl4=100
+option reltol=1e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
 save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd)
 op
 let vddv = v(vdd)

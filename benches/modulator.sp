@@ -36,6 +36,10 @@ while k < 144
 end
 let adder_cm_low_mv = 1e3*ycm_low
 let adder_cm_high_mv = 1e3*ycm_high
+let adder_cm_error_mv = 1e3*abs(ycm_low)
+if abs(ycm_high) > abs(ycm_low)
+  let adder_cm_error_mv = 1e3*abs(ycm_high)
+end
 let mean_fs = total/128
 let mean_error_fs = abs(mean_fs - level_v/vdd_v)
 let analog_power_uw = -1e6*(vdd_v*idd_avg + vdd_v/2*icm_avg)
@@ -44,6 +48,7 @@ print mean_error_fs
 print analog_power_uw
 print adder_cm_low_mv
 print adder_cm_high_mv
+print adder_cm_error_mv
 rusage time
 .endc
 .end

@@ -77,8 +77,9 @@ def test_exponential_settling_error():
 
 def test_flat_response_fails():
     time = np.linspace(0, 2e-6, 2001)
-    with pytest.raises(ValueError):
-        step_figures(time, np.full(time.size, 0.6), 0.0, 170e-9, 2e-6, min_step=0.05)
+    figures = step_figures(time, np.full(time.size, 0.6), 0.0, 170e-9, 2e-6, min_step=0.05)
+    assert figures["settling_error_pct"] >= 100
+    assert figures["overshoot_pct"] >= 100
 
 
 def int2_like(cm_overshoot, differential_sign=1.0):
@@ -133,5 +134,18 @@ def test_integrator_without_cm_step_fails():
     late = time > 7 * 1.2e-6
     vectors["outp"][late] -= 0.01
     vectors["outn"][late] -= 0.01
+    assert steps.figures(time, vectors, "p1", step_clock=5)["cm_overshoot_pct"] >= 100
+
+
+def test_integrator_that_does_not_move_fails():
+    time, vectors = int2_like(0.2)
+    common = (vectors["outp"] + vectors["outn"]) / 2
+    figures = steps.figures(time, {**vectors, "outp": common, "outn": common}, "p1", step_clock=5)
+    assert figures["settling_error_pct"] >= 100
+    assert figures["overshoot_pct"] >= 100
+
+
+def test_missing_phase_fails():
+    time, vectors = int2_like(0.2)
     with pytest.raises(ValueError):
-        steps.figures(time, vectors, "p1", step_clock=5)
+        steps.figures(time, {**vectors, "p1": np.zeros(time.size)}, "p1", step_clock=5)

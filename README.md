@@ -29,9 +29,10 @@ Every figure below comes from the schematic (no block is drawn yet), with the co
 | int2_overshoot | 10 % | 0.002 %, 0.001 %, 0.013 % | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner tt` (and slow, fast) |
 | int2_cm_overshoot | 10 % | 0.006 %, 0.007 %, 0.018 % | tt, slow, fast | the same int2_step runs |
 | adder_overshoot | 10 % | 0.015 %, 0.003 %, 0.095 % | tt, slow, fast | `signoff sim signoff/begam.toml adder_step --corner tt` (and slow, fast) |
-| threshold_error | 60 mV | CMP_THRESHOLD | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
-| decision_time | 40 ns | CMP_DECISION | slow, 0 and 85 C, 40 samples | the same comparator runs |
+| threshold_error | 60 mV | 35.9 mV, worst of 80 samples | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
+| decision_time | 40 ns | 4.8 ns, worst of 80 samples | slow, 0 and 85 C, 40 samples | the same comparator runs |
 | comparator_energy (stretch) | 150 fJ | 141 fJ | tt | `signoff sim signoff/begam.toml comparator --corner tt` |
+| adder_cm_error (own row) | 40 mV | 17 mV at tt (a 20-clock run) | tt, slow, fast | the modulator runs |
 | peak_sndr, dynamic_range, model_agreement | | none: the model is not built yet | | pending |
 | decimator rows | | none: the decimator is not built yet | | pending |
 
