@@ -29,14 +29,15 @@ Every figure below comes from the schematic (no block is drawn yet), with the co
 | int2_overshoot | 10 % | 0.002 %, 0.001 %, 0.013 % | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner tt` (and slow, fast) |
 | int2_cm_overshoot | 10 % | 0.006 %, 0.007 %, 0.018 % | tt, slow, fast | the same int2_step runs |
 | adder_overshoot | 10 % | 0.015 %, 0.003 %, 0.095 % | tt, slow, fast | `signoff sim signoff/begam.toml adder_step --corner tt` (and slow, fast) |
-| threshold_error | 60 mV | 35.9 mV, worst of 80 samples | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
-| decision_time | 40 ns | 4.8 ns, worst of 80 samples | slow, 0 and 85 C, 40 samples | the same comparator runs |
-| comparator_energy (stretch) | 150 fJ | 141 fJ | tt | `signoff sim signoff/begam.toml comparator --corner tt` |
-| adder_cm_error (own row) | 40 mV | 17 mV at tt (a 20-clock run) | tt, slow, fast | the modulator runs |
-| peak_sndr, dynamic_range, model_agreement | | none: the model is not built yet | | pending |
+| threshold_error | 60 mV | 35.6 mV, worst of 80 samples | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
+| decision_time | 40 ns | 4.83 ns, worst of 80 samples | slow, 0 and 85 C, 40 samples | the same comparator runs |
+| comparator_energy (stretch) | 150 fJ | 144 fJ | tt | `signoff sim signoff/begam.toml comparator --corner tt` |
+| adder_cm_error (own row) | 40 mV | 18.0 mV, 17.0 mV, 19.0 mV (the common mode sits 14 to 19 mV above VDD/2) | tt, slow, fast | the modulator runs |
+| peak_sndr, model_agreement | | none: the model is not built yet | | pending |
+| dynamic_range (stretch) | 80 dB | none: the model is not built yet | | printed as not measured, gates nothing |
 | decimator rows | | none: the decimator is not built yet | | pending |
 
-The three columns of a row are tt, slow and fast in that order. The rows ask for the extracted core where the specification says so; no block is drawn yet, so every figure here is from the schematic with estimated wire loads, and the layouts stand in signoff/pending. The adder's gains sit about 10 % under their nominal values and int1's b at 0.48 (adder_step and int1_step print them), because the inverters give about 32 dB; the model will carry these measured gains.
+The three columns of a row are tt, slow and fast in that order. `signoff run signoff/begam.toml` in CI gave the same figures (its spec/table.md); it took 18 minutes on 8 cores, with each modulator run at about 6.5 CPU minutes and the idle run at 9. The rows ask for the extracted core where the specification says so; no block is drawn yet, so every figure here is from the schematic with estimated wire loads, and the layouts stand in signoff/pending. The adder's gains sit about 10 % under their nominal values and int1's b at 0.48 (adder_step and int1_step print them), because the inverters give about 32 dB; the model will carry these measured gains.
 
 ## Set-up
 
