@@ -65,8 +65,8 @@ Second review of the plan
      - Exists
    * - With one shared tail, a four-input StrongARM balances only where the signal and reference common modes match, so an adder common-mode error d moves each threshold by about 2d, and a centred comparator bench hides it
      - major
-     - Every input transistor has its own degenerated tail, so the common mode cancels. The comparator bench finds both thresholds at VDD/2 and at +-40 mV, through 20 kOhm and 50 fF standing for the adder. That band is the adder's common-mode budget: two goals of the configuration hold the adder's output common mode at every strobe of the modulator runs within +-40 mV of VDD/2 (adder_cm_error, 15 to 19 mV above it at every corner). With gains of 2/3 and 4/3 into the adder, that leaves about +-20 mV for each integrator's output common mode
-     - comparator bench (threshold_error_mv is the worst over the three common modes), modulator bench (adder_cm_low_mv, adder_cm_high_mv and their goals)
+     - Every input transistor has its own degenerated tail, so the common mode cancels. The comparator bench finds both thresholds at VDD/2 and at +-40 mV, through 20 kOhm and 50 fF standing for the adder. That band is the adder's common-mode budget: a row of the project's own configuration holds the adder's output common mode at every strobe of the modulator runs within +-40 mV of VDD/2 (adder_cm_error, 15 to 19 mV above it at every corner). With gains of 2/3 and 4/3 into the adder, that leaves about +-20 mV for each integrator's output common mode
+     - comparator bench (threshold_error_mv is the worst over the three common modes), modulator bench (the adder_cm_error row at every corner and level)
      - yes; the bench's source is still an estimate of the adder's impedance, and the adder's own kickback (4 to 7 % of the held sum) says the real one is higher
 
 First landing
