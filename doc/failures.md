@@ -32,7 +32,7 @@ The held adder output moves by 4 to 7 % of its step between the strobe and p2r, 
 
 ## Simulation time
 
-The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns maximum step), so the 272-clock idle run would take over 20 minutes. An 8-clock start-up run took 47 s that way and 13.5 s with reltol 1e-3, trapezoidal integration and a 10 ns maximum step, with the same common-mode readings to 0.1 mV. The long decks use those settings; the step decks keep reltol 1e-4 where their figures need it.
+The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns maximum step), so the 272-clock idle run would take over 20 minutes. An 8-clock start-up run took 47 s that way and 13.5 s with reltol 1e-3, trapezoidal integration and a 10 ns maximum step, with the same common-mode readings to 0.1 mV. Trapezoidal integration then stopped the modulator at +0.5 FS (tt) and at -0.5 and 0 FS (fast) with "timestep too small", so every deck now runs Gear at reltol 1e-3 with vntol 1e-5 (signoff/begam.toml), and the long decks use a 10 ns maximum step. int1_step at slow gave 0.110 % at these settings against 0.111 % at reltol 1e-4. In CI a modulator run takes about 6.5 CPU minutes and the idle run 9.
 
 ## Clock, decoder and DAC drafts
 
@@ -49,4 +49,4 @@ The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns
 - The NAND latch loaded the two outputs differently in its two states, which gave more than 2 mV of hysteresis. Inverter pairs now sit between the core and the latch.
 - With minimum-size latch devices the threshold error reached 54 mV in 8 samples, because the degenerated branches give little gain before the latch takes over. The latch devices are now about 1 um^2.
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
-- At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. The comparator deck sets reltol 1e-4 for itself.
+- At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample).
