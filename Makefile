@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/begam.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test typ corners idle startup comparator steps blocks
+.PHONY: test typ corners idle startup comparator mc steps blocks
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +22,11 @@ startup:
 
 comparator:
 	$(SIM) comparator --corner slow --out build/comparator
+	for corner in tt slow fast; do $(SIM) comparator_adder --corner $$corner --out build/comparator_adder-$$corner || exit 1; done
+
+# 40 fixed-seed mismatch samples of both comparators and the ladder, slow, 1.14 V, 0 and 85 C
+mc:
+	$(SIM) comparator --corner slow --samples 40 --at temp=0,85 -j 8 --out build/mc
 
 steps:
 	for bench in int1_step int2_step adder_step; do \

@@ -65,9 +65,9 @@ Second review of the plan
      - Exists
    * - With one shared tail, a four-input StrongARM balances only where the signal and reference common modes match, so an adder common-mode error d moves each threshold by about 2d, and a centred comparator bench hides it
      - major
-     - Every input transistor has its own degenerated tail, so the common mode cancels. The comparator bench finds both thresholds at VDD/2 and at +-40 mV, through 20 kOhm and 50 fF standing for the adder. That band is the adder's common-mode budget: a row of the project's own configuration holds the adder's output common mode at every strobe of the modulator runs within +-40 mV of VDD/2 (adder_cm_error, 15 to 19 mV above it at every corner). With gains of 2/3 and 4/3 into the adder, that leaves about +-20 mV for each integrator's output common mode
-     - comparator bench (threshold_error_mv is the worst over the three common modes), modulator bench (the adder_cm_error row at every corner and level)
-     - yes; the bench's source is still an estimate of the adder's impedance, and the adder's own kickback (4 to 7 % of the held sum) says the real one is higher
+     - Every input transistor has its own degenerated tail, so the common mode cancels. The comparator bench finds both thresholds at VDD/2 and at +-40 mV through 20 kOhm and 50 fF, which is fast enough for the 40 mismatch samples. The comparator_adder bench finds them again through the real adder, whose output recovers slowly from the kickback, with int1's output common mode shifted so that the adder's moves about 44 mV below and 45 mV above VDD/2: the thresholds sit 15 mV (slow), 25 mV (tt) and 35 mV (fast) inside their nominal, against 6 to 18 mV through the estimate, and move by under 5 mV across the band. A row of the project's own configuration holds the adder's output common mode at every strobe of the modulator runs within +-40 mV of VDD/2 (adder_cm_error, 15 to 19 mV above it at every corner, where the adder alone gives 1 to 4 mV). That band is the common-mode budget: with gains of 0.6 for x1 and 1.2 for x2, int1 and int2 each have about +-20 mV at their outputs
+     - comparator bench (threshold_error_mv is the worst over the three common modes, 40 samples at slow), comparator_adder bench at every corner (rows threshold_error_adder, threshold_cm_below and threshold_cm_above), modulator bench (the adder_cm_error row at every corner and level)
+     - yes; the mismatch samples still run through the estimate, since the adder-driven deck takes 4 to 6 CPU minutes a run
 
 First landing
 -------------
