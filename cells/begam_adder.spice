@@ -121,7 +121,4 @@ Xs2np b2n p1b  x2p vdd sg13_lv_pmos w=2u l=0.3u ng=1
 Xr2nn b2n p2r  vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xr2np b2n p2rb vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
-* wire loads
-Xwxp xp vss cparasitic c=2f
-Xwxn xn vss cparasitic c=2f
 .ends begam_adder

@@ -50,3 +50,4 @@ The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns
 - With minimum-size latch devices the threshold error reached 54 mV in 8 samples, because the degenerated branches give little gain before the latch takes over. The latch devices are now about 1 um^2.
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
 - At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample).
+- The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
