@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/begam.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test typ corners idle startup comparator mc steps blocks
+.PHONY: test typ corners idle startup comparator mc steps blocks crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -35,3 +35,7 @@ steps:
 
 blocks:
 	for bench in clocks dac; do $(SIM) $$bench --corner slow --out build/$$bench || exit 1; done
+
+# each block's shortest bench once at the five crossings, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
