@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/begam.toml
 SIM := signoff sim $(CONFIG)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc steps blocks crossings
+.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -39,3 +41,21 @@ blocks:
 # each block's shortest bench once at the five crossings, outside CI; writes doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# the core: draw, then match and extract each block (Magic leaves rhigh without nSD and EXTBlock)
+layout: layout-draw
+	signoff extract signoff/begam_adder.toml begam_adder
+	signoff extract signoff/begam_comparator.toml begam_comparator
+
+layout-draw:
+	mkdir -p build/layout
+	rm -f build/layout/begam_adder.gds build/layout/begam_comparator.gds
+	$(MAGIC) layout/begam_adder.tcl </dev/null >build/layout/begam_adder.log 2>&1
+	$(MAGIC) layout/begam_comparator.tcl </dev/null >build/layout/begam_comparator.log 2>&1
+	test -s build/layout/begam_adder.gds && test -s build/layout/begam_comparator.gds
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/begam_comparator.gds
+
+# pictures of the drawn blocks for doc/
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_adder.gds doc/begam_adder.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_comparator.gds doc/begam_comparator.png
