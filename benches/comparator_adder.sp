@@ -51,8 +51,8 @@ destroy all
 * threshold the loop sees.
 let period = 390.625e-9
 let shift = unitvec(6)
-let shift[0] = -0.08
-let shift[1] = -0.08
+let shift[0] = -0.11
+let shift[1] = -0.11
 let shift[2] = 0
 let shift[3] = 0
 let shift[4] = 0.07

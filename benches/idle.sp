@@ -4,6 +4,9 @@
 
 .tran 1n 106.25u 0 10n
 .control
+* At reltol 1e-3 the extracted core stopped three of nine runs with "timestep too
+* small" at vcm, at a p2 edge; 1e-4 ran them all, at about twice the CPU time.
+option reltol=1e-4
 save v(code_du) v(code_dd) v(vdd) v(xdut.x1p) v(xdut.x1n)
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u

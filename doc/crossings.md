@@ -105,7 +105,7 @@ Each row was made by `signoff sim crossings/begam_crossings.toml dac --corner CR
 | ss_cold | 1.11e-16 | 39.13 | 17.81 | 0.5 | none |
 | ff_hot_low | 1.11e-16 | 80.74 | 17.52 | 0.5 | none |
 | tt_wcs | 1.11e-16 | 74.11 | 18.25 | 0.5 | none |
-| tt_bcs | failed | failed | failed | failed | run failed: modulator tt_bcs level=0.5: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.41578e-05, timestep = 1.25e-20: trouble with node "vcm", run simulation(s) aborted and 1 more; see build/crossings/modulator-tt_bcs/spec/modulator/tt_bcs_level_0.5/run.log |
+| tt_bcs | 1.11e-16 | 75.54 | 19.58 | 0.5 | none |
 | ss_bcs | 1.11e-16 | 39.91 | 18.02 | 0.5 | none |
 
 Each row was made by `signoff sim crossings/begam_crossings.toml modulator --corner CROSSING --out build/crossings/modulator-CROSSING --at level=0.5`, with CROSSING the row's name.

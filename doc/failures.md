@@ -34,6 +34,8 @@ The held adder output moves by 4 to 7 % of its step between the strobe and p2r, 
 
 The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns maximum step), so the 272-clock idle run would take over 20 minutes. An 8-clock start-up run took 47 s that way and 13.5 s with reltol 1e-3, trapezoidal integration and a 10 ns maximum step, with the same common-mode readings to 0.1 mV. Trapezoidal integration then stopped the modulator at +0.5 FS (tt) and at -0.5 and 0 FS (fast) with "timestep too small", so every deck now runs Gear at reltol 1e-3 with vntol 1e-5 (signoff/begam.toml), and the long decks use a 10 ns maximum step. int1_step at slow gave 0.110 % at these settings against 0.111 % at reltol 1e-4. In CI a modulator run takes about 6.5 CPU minutes and the idle run 9.
 
+At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a p2 edge: once on the schematic at the crossing of typical transistors with best-case passives (make crossings), and in three of nine runs once the core was extracted (fast at -0.5 and +0.5 FS, slow at +0.5 FS). At reltol 1e-4 each of these ran and met every row, so the modulator and idle decks set reltol 1e-4 for themselves, at about 10 to 12 CPU minutes a modulator run.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
@@ -51,3 +53,15 @@ The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
 - At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample).
 - The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
+
+## Core layout
+
+- Adder, first cut: every stub of the wiring landed on one track, because the script passed net names where it expected track keys, and LVS found the ports shorted. The stubs now take track keys.
+- Adder: the gate strap and its tracks ran beside the Ci and output tracks (18.5 and 7.2 fF). Coupling onto the floating inverter gate acts as more feedback capacitance, and the step came out at about 60 % of the schematic's. The straps and tracks were reordered, spaced and shortened.
+- Adder: the clock and VCM tracks ran under the n rows only, and the n patterns were not mirrored, which gave 11 mV of offset. A bus below the dummy ring, mirrored patterns and equal strap spans brought it to about 1.3 mV.
+- Adder: the branch plates float between p1 and p2r, and input tracks beside them raised the hold error to 12 %. The inputs are grouped behind VCM tracks (7.2 %).
+- Adder: a Ci track next to the summing-node track added about 3 % to Ci. An empty slot now separates them.
+- Adder: x1's gain stays 8 to 10 % under the schematic's after extraction, from the parasitics on the summing and gate nodes, so the model must take the extracted gains.
+- Comparator: with the generator's gate pads (0.16 um tall) a via broke the Via1 enclosure and unused pads broke the Metal1 minimum area. Each gate via got a 0.46 by 0.21 um Metal1 patch and unused pads were grown. Stacked-via pads of Metal2 and Metal3 were also under the minimum area (now 0.29 by 0.55 um).
+- Comparator: the first drawn cut matched LVS and DRC but put every threshold about 40 mV inward, an offset common to both comparators. About 0.4 fF of imbalance did it: op ran beside dn, on beside clk, and the clock spine was on one side only. The cell is now mirrored, with grounded shields between track groups, op and on tracks of equal length and a clock spine on each side (threshold error 10 to 13 mV at tt). Every 0.1 fF of imbalance on op, on, dp or dn moves the threshold by 10 to 20 mV.
+- Adder, extracted: the output common mode sat 30 to 49 mV above VDD/2 in the adder-driven comparator bench and 55 to 74 mV above it in the modulator runs, against 1 to 4 mV and 15 to 19 mV on the schematic, so the adder_cm_error row failed. The inverter gate track ran beside the p2r track only (1.17 fF against 0.18 fF to p2rb), and the p2r edge at the end of auto-zero put about 1.2 fC on the gate. The gate track now runs between p2r and p2rb (1.26 and 1.03 fF), and the adder alone sits 8 mV above VDD/2 at tt.
