@@ -1,18 +1,23 @@
 * begam_adder: auto-zeroed inverter adder, (outp - outn) = (u + 2 x1 + 4 x2)/3
 *
-* signoff sim signoff/begam.toml adder_step, schematic, with int2's
-* 0.7u/2u inverters and the comparator's 2u/0.5u input pairs loading the outputs:
+* signoff sim signoff/begam.toml adder_step --corner tt,slow,fast, with int2 driving
+* x2 and the quantizer loading the outputs. Drawn (layout/begam_adder.tcl, 150 x 68 um)
+* and extracted, against the schematic (--schematic):
 *
-*   corner  step   overshoot  strobe error  hold error  recovery  gain u/x1/x2          power
-*   tt      0.73   0.014%     0.013%        4.7%        0.012%    0.301/0.601/1.184     6.8 uW
-*   slow    0.79   0.003%     0.004%        4.1%        0.007%    0.302/0.605/1.190     3.3 uW
-*   fast    0.65   0.095%     0.082%        7.1%        0.034%    0.295/0.587/1.153     13.4 uW
+*   corner        step   overshoot  strobe error  hold error  recovery  gain u/x1/x2       offset   power
+*   tt    drawn   0.70   0.010%     0.004%        6.9%        0.034%    0.287/0.549/1.119  0.5 mV   6.8 uW
+*   slow  drawn   0.76   0%         0.027%        8.7%        0.100%    0.288/0.557/1.132  0.5 mV   3.3 uW
+*   fast  drawn   0.62   0.065%     0.082%        7.2%        0.055%    0.289/0.530/1.103  0.7 mV   13.5 uW
+*   tt    sch     0.73   0.013%     0.128%        7.0%        0.048%    0.301/0.601/1.182  0        6.8 uW
+*   slow  sch     0.79   0.003%     0.003%        5.4%        0.068%    0.303/0.606/1.184  0        3.3 uW
+*   fast  sch     0.65   0.093%     0.168%        9.8%        0.067%    0.295/0.587/1.160  0        13.4 uW
 *
 * Step in FS, errors in % of the step. Every branch has the right sign. The gains sit
-* about 10% under 1/3, 2/3 and 4/3 at every corner because the inverter has about
-* 30 dB and the feedback factor is 0.27. The ratios hold within 2.5%.
-* The hold error is comparator kickback between the strobe and p2r.
-* Own offset at tt, 4 mismatch samples (--samples 4): within 1.2 mV.
+* about 10% under 1/3, 2/3 and 4/3 on the schematic because the inverter has about
+* 30 dB and the feedback factor is 0.27; the extracted x1 gain is 8% lower again, from
+* the wiring on the summing and gate nodes. The hold error is comparator kickback
+* between the strobe and p2r. Own offset on the schematic at tt, 4 mismatch samples
+* (--samples 4): within 1.2 mV.
 .subckt begam_adder up un x1p x1n x2p x2n outp outn vcm p1 p1b p2r p2rb vdd vss
 
 * p side, drives outp: capacitor array

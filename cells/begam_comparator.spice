@@ -7,6 +7,14 @@
 *   --corner slow --samples 0     threshold error 6.4 mV, decision time 4.6 ns, energy 99 fJ
 *   --corner tt --samples 0       threshold error 7.4 mV, decision time 2.9 ns, energy 141 fJ
 *   --corner fast --samples 0     threshold error 18.1 mV, decision time 1.9 ns, energy 276 fJ
+*
+* Drawn (layout/begam_comparator.tcl, 15 x 70 um) and extracted:
+*   signoff run signoff/begam.toml, comparator at slow, 40 samples at 0 and 85 C:
+*                                 threshold error at most 35.9 mV, decision time at most 7.0 ns
+*   the same run, comparator at tt: energy 190 fJ (over the 150 fJ stretch row; the wiring
+*                                 adds about 50 fJ, mostly on clk, op and on)
+*   signoff sim signoff/begam_comparator.toml comparator_alone --corner tt:
+*                                 threshold error 10.3 mV, decision time 4.3 ns
 .subckt begam_comparator inp inn refp refn clk q qb vdd vss
 
 * input branches

@@ -15,29 +15,32 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the command that made it. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; the rows that are not met, or not built, stand in signoff/pending, which CI prints.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; the rows not met or not built stand in signoff/pending, which CI prints. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the Run column names another command.
 
-| Row | Limit | Figure (schematic) | Corners | Run |
+| Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
-| mean_error | 0.03 FS | 0 FS at -0.5, 0 and +0.5 FS (each mean exactly the input) | tt, slow, fast | `signoff sim signoff/begam.toml modulator --corner tt` (and slow, fast) |
-| analog_power | 150 uW | 74.6 uW | tt | the same modulator runs |
-| idle_mean | 0.01 FS | 0 FS (the loop idles at DN, x1 = 0 at both window edges) | tt | `signoff sim signoff/begam.toml idle --corner tt` |
-| startup | 32 clocks | 1 clock | tt, slow, fast | `signoff sim signoff/begam.toml startup --corner tt` (and slow, fast) |
-| int1_settling | 0.5 % | 0.003 %, 0.110 %, 0.006 % | tt, slow, fast | `signoff sim signoff/begam.toml int1_step --corner tt` (and slow, fast) |
-| int1_overshoot | 10 % | 0.011 %, 0.002 %, 0.015 % | tt, slow, fast | the same int1_step runs |
-| int1_cm_overshoot | 10 % | 0.49 %, 0.35 %, 0.57 % | tt, slow, fast | the same int1_step runs |
-| int2_overshoot | 10 % | 0.002 %, 0.001 %, 0.013 % | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner tt` (and slow, fast) |
-| int2_cm_overshoot | 10 % | 0.006 %, 0.007 %, 0.018 % | tt, slow, fast | the same int2_step runs |
-| adder_overshoot | 10 % | 0.015 %, 0.003 %, 0.095 % | tt, slow, fast | `signoff sim signoff/begam.toml adder_step --corner tt` (and slow, fast) |
-| threshold_error | 60 mV | 35.6 mV, worst of 80 samples | slow, 0 and 85 C, 40 samples | `signoff sim signoff/begam.toml comparator --corner slow --samples 40` |
-| decision_time | 40 ns | 4.83 ns, worst of 80 samples | slow, 0 and 85 C, 40 samples | the same comparator runs |
-| comparator_energy (stretch) | 150 fJ | 144 fJ | tt | `signoff sim signoff/begam.toml comparator --corner tt` |
-| adder_cm_error (own row) | 40 mV | 18.0 mV, 17.0 mV, 19.0 mV (the common mode sits 14 to 19 mV above VDD/2) | tt, slow, fast | the modulator runs |
+| mean_error | 0.03 FS | 0 FS at -0.5, 0 and +0.5 FS (each mean exactly the input) | tt, slow, fast | extracted core, modulator bench |
+| analog_power | 150 uW | 74.9 uW | tt | extracted core, modulator bench |
+| idle_mean | 0.01 FS | 0 FS (the loop idles at DN) | tt | extracted core, idle bench |
+| startup | 32 clocks | 1 clock | tt, slow, fast | extracted core, startup bench |
+| int1_settling | 0.5 % | 0.13 % worst (slow) | tt, slow, fast | extracted adder as load, int1_step |
+| int1_overshoot, int1_cm_overshoot | 10 % | 0.001 %, 0.07 % at tt | tt, slow, fast | `signoff sim signoff/begam.toml int1_step --corner tt` after the adder's x1 and x2 tracks were parted |
+| int2_overshoot | 10 % | 2.1 % at slow (0.001 % on the schematic) | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner slow`; the rest is the input u coupling 4.7 fF onto x2 in the adder |
+| int2_cm_overshoot | 10 % | 0.07 % at slow | tt, slow, fast | the same run |
+| adder_overshoot | 10 % | 0.010 %, 0 %, 0.065 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
+| threshold_error | 60 mV | 35.9 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
+| decision_time | 40 ns | 7.0 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| comparator_energy (stretch) | 150 fJ | 190 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
+| adder_cm_error (own row) | 40 mV | 26 to 36 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
+| threshold_error_adder (own row) | 60 mV | 7 to 32 mV | tt, slow, fast | extracted core, comparator_adder bench |
+| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
+| begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.009 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
+| begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
 | peak_sndr, model_agreement | | none: the model is not built yet | | pending |
-| dynamic_range (stretch) | 80 dB | none: the model is not built yet | | printed as not measured, gates nothing |
+| dynamic_range (stretch) | 80 dB | none: the model is not built yet | | printed as not measured |
 | decimator rows | | none: the decimator is not built yet | | pending |
 
-The three columns of a row are tt, slow and fast in that order. `signoff run signoff/begam.toml` in CI gave the same figures (its spec/table.md); it took 18 minutes on 8 cores, with each modulator run at about 6.5 CPU minutes and the idle run at 9. The rows ask for the extracted core where the specification says so; no block is drawn yet, so every figure here is from the schematic with estimated wire loads, and the layouts stand in signoff/pending. The adder's gains sit about 10 % under their nominal values and int1's b at 0.48 (adder_step and int1_step print them), because the inverters give about 32 dB; the model will carry these measured gains.
+The three figures of a row are tt, slow and fast in that order. The full run took 40 minutes at six cores; each modulator run takes 10 to 12 CPU minutes at reltol 1e-4 and the idle run 17. The adder's gains sit about 10 % under nominal on the schematic and x1's 8 % lower again when extracted (adder_step prints them); the model will carry the extracted gains. `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png and doc/begam_comparator.png (`make layout-png`).
 
 ## Set-up
 
@@ -48,16 +51,18 @@ make typ     # the whole modulator on transistors at typical, one run per input 
 make test    # the project's own tests
 ```
 
-`make corners` runs the modulator at tt, slow and fast, `make idle`, `make startup`, `make steps` and `make comparator` run the other benches, and `make blocks` the clock and DAC benches. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every bench run.
+`make corners` runs the modulator at tt, slow and fast, `make idle`, `make startup`, `make steps` and `make comparator` run the other benches, `make mc` the comparator's 40 mismatch samples at slow and both temperatures, and `make blocks` the clock and DAC benches. `make layout` draws the adder and the comparator with Magic, matches and extracts them; it needs Magic, netgen and KLayout with its Python module. `make crossings` runs the block benches at the crossings of the ranges, outside CI. CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every bench run.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, hand-written SPICE |
+| layout/ | Magic Tcl scripts of the drawn blocks, and the GDS step for rhigh's layers |
 | netlist/ | begam_quantizer and begam_modulator |
 | benches/ | ngspice decks |
 | begam/ | Python product code: the ideal loop, the figures taken from bench waveforms |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
-| doc/ | design review table, failure notes |
+| doc/ | design review table, failure notes, crossing runs, layout plots |
+| crossings/, scripts/ | the crossing configuration and its runner, the layout plot script |
