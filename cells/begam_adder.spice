@@ -5,9 +5,9 @@
 * and extracted, against the schematic (--schematic):
 *
 *   corner        step   overshoot  strobe error  hold error  recovery  gain u/x1/x2       offset   power
-*   tt    drawn   0.70   0.010%     0.004%        6.9%        0.034%    0.287/0.549/1.119  0.5 mV   6.8 uW
-*   slow  drawn   0.76   0%         0.027%        8.7%        0.100%    0.288/0.557/1.132  0.5 mV   3.3 uW
-*   fast  drawn   0.62   0.065%     0.082%        7.2%        0.055%    0.289/0.530/1.103  0.7 mV   13.5 uW
+*   tt    drawn   0.70   0%         0.036%        7.5%        0.026%    0.287/0.549/1.119  0.5 mV   6.8 uW
+*   slow  drawn   0.76   0%         0.026%        8.9%        0.141%    0.287/0.557/1.132  0.5 mV   3.3 uW
+*   fast  drawn   0.62   0.066%     0.084%        7.1%        0.113%    0.290/0.531/1.103  0.7 mV   13.5 uW
 *   tt    sch     0.73   0.013%     0.128%        7.0%        0.048%    0.301/0.601/1.182  0        6.8 uW
 *   slow  sch     0.79   0.003%     0.003%        5.4%        0.068%    0.303/0.606/1.184  0        3.3 uW
 *   fast  sch     0.65   0.093%     0.168%        9.8%        0.067%    0.295/0.587/1.160  0        13.4 uW

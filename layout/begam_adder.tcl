@@ -189,10 +189,9 @@ foreach s {-1 1} {
 # away from the gate channel, and every net has one metal2 track in each channel.
 # The branch plates float between p1 and p2r while the inputs move, so the
 # input tracks are kept together, behind vcm, away from those plates. The empty
-# slot keeps ci off x, where it would add to Ci. The slow input u runs between x1
-# and x2, which coupled 6.8 fF from one integrator output to the other. The g track runs between p2r and
+# slot keeps ci off x, where it would add to Ci. The g track runs between p2r and
 # p2rb, so their edges couple onto the inverter gate in equal and opposite amounts.
-set sd_tracks {g x {} ci bu b1 b2 vcm out x1 u x2c}
+set sd_tracks {g x {} ci bu b1 b2 vcm out u x1 x2c}
 set gate_tracks {p2r g p2rb p1 p1b}
 set ynmos -3.2
 set ypmos 5.0

@@ -24,10 +24,11 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | idle_mean | 0.01 FS | 0 FS (the loop idles at DN) | tt | extracted core, idle bench |
 | startup | 32 clocks | 1 clock | tt, slow, fast | extracted core, startup bench |
 | int1_settling | 0.5 % | 0.13 % worst (slow) | tt, slow, fast | extracted adder as load, int1_step |
-| int1_overshoot, int1_cm_overshoot | 10 % | 0.001 %, 0.07 % at tt | tt, slow, fast | `signoff sim signoff/begam.toml int1_step --corner tt` after the adder's x1 and x2 tracks were parted |
-| int2_overshoot | 10 % | 2.1 % at slow (0.001 % on the schematic) | tt, slow, fast | `signoff sim signoff/begam.toml int2_step --corner slow`; the rest is the input u coupling 4.7 fF onto x2 in the adder |
-| int2_cm_overshoot | 10 % | 0.07 % at slow | tt, slow, fast | the same run |
-| adder_overshoot | 10 % | 0.010 %, 0 %, 0.065 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
+| int1_overshoot | 10 % | 0.006 % worst (fast) | tt, slow, fast | extracted adder as load, int1_step |
+| int1_cm_overshoot | 10 % | 6.1 % worst (tt; 0.5 % on the schematic) | tt, slow, fast | the same runs; the adder's x1 track couples 6.8 fF onto x2 |
+| int2_overshoot | 10 % | 3.6 to 6.0 % (0.001 % on the schematic) | tt, slow, fast | extracted adder as load, int2_step; the same coupling, when the bench moves x1 inside int2's integrating phase |
+| int2_cm_overshoot | 10 % | 0.018 % worst | tt, slow, fast | the same runs |
+| adder_overshoot | 10 % | 0 %, 0 %, 0.066 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
 | threshold_error | 60 mV | 35.9 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
 | decision_time | 40 ns | 7.0 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
 | comparator_energy (stretch) | 150 fJ | 190 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |

@@ -65,3 +65,4 @@ At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a 
 - Comparator: with the generator's gate pads (0.16 um tall) a via broke the Via1 enclosure and unused pads broke the Metal1 minimum area. Each gate via got a 0.46 by 0.21 um Metal1 patch and unused pads were grown. Stacked-via pads of Metal2 and Metal3 were also under the minimum area (now 0.29 by 0.55 um).
 - Comparator: the first drawn cut matched LVS and DRC but put every threshold about 40 mV inward, an offset common to both comparators. About 0.4 fF of imbalance did it: op ran beside dn, on beside clk, and the clock spine was on one side only. The cell is now mirrored, with grounded shields between track groups, op and on tracks of equal length and a clock spine on each side (threshold error 10 to 13 mV at tt). Every 0.1 fF of imbalance on op, on, dp or dn moves the threshold by 10 to 20 mV.
 - Adder, extracted: the output common mode sat 30 to 49 mV above VDD/2 in the adder-driven comparator bench and 55 to 74 mV above it in the modulator runs, against 1 to 4 mV and 15 to 19 mV on the schematic, so the adder_cm_error row failed. The inverter gate track ran beside the p2r track only (1.17 fF against 0.18 fF to p2rb), and the p2r edge at the end of auto-zero put about 1.2 fC on the gate. The gate track now runs between p2r and p2rb (1.26 and 1.03 fF), and the adder alone sits 8 mV above VDD/2 at tt.
+- Adder, extracted: the x1 and x2 tracks run side by side (6.8 fF from x1p to x2n and from x1n to x2p). When the int2_step bench moves x1 in the middle of int2's integrating phase, x2 jumps by 14 mV, so int2_overshoot reads 6.0 % at slow (0.001 % on the schematic) and int1_cm_overshoot 6.1 % at tt (0.5 %), both within their 10 % rows. Running u between x1 and x2 cut the coupling to 1.5 fF and int2_overshoot to 2.1 %, but in CI int1_cm_overshoot rose to 13.0 % at slow and failed its row, so that change was taken back. Parting these tracks needs its own channel slot; an extra slot in the present channel shorted x2 to the tap rail.
