@@ -41,7 +41,7 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | dynamic_range (stretch) | 80 dB | none: the model is not built yet | | printed as not measured |
 | decimator rows | | none: the decimator is not built yet | | pending |
 
-The three figures of a row are tt, slow and fast in that order. The full run took 40 minutes at six cores; each modulator run takes 10 to 12 CPU minutes at reltol 1e-4 and the idle run 17. The adder's gains sit about 10 % under nominal on the schematic and x1's 8 % lower again when extracted (adder_step prints them); the model will carry the extracted gains. `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png and doc/begam_comparator.png (`make layout-png`).
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit db7d072 gave these figures (its spec/table.md) and took 37 minutes on 8 cores, over the 30-minute aim; each modulator run takes 10 to 12 CPU minutes at reltol 1e-4, the idle run 17 and the 80 comparator samples 85 in all. The adder's gains sit about 10 % under nominal on the schematic and x1's 8 % lower again when extracted (adder_step prints them); the model will carry the extracted gains. `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png and doc/begam_comparator.png (`make layout-png`).
 
 ## Set-up
 
