@@ -1,4 +1,4 @@
-# begam_comparator layout, writes build/layout/begam_comparator.gds (run from /work/main)
+# begam_comparator layout, writes build/layout/begam_comparator.gds (run from the project root)
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -194,6 +194,21 @@ proc reach {chan net} {
     return [expr {min([dict get $chan op], [dict get $chan on])}]
 }
 
+# Each pin runs up a lane to its channel track. A gate pin gets its via, and the
+# pad at the device's other end is filled to the minimum area.
+proc pins_to_channel {pins chan ygate ypad reachvar} {
+    upvar $reachvar reached
+    foreach {net x y} $pins {
+        if {$y == $ygate} {
+            gatevia $x $y
+            padfill $x $ypad
+        }
+        lane $x $y [reach $chan $net]
+        via via2 $x [dict get $chan $net]
+        lappend reached($net) $x
+    }
+}
+
 # latch nmos, mirrored about the centre line
 nmos Xlnp [expr {$centre - 1.2}] $ylatch 2 0.5
 nmos Xlnn [expr {$centre + 1.2}] $ylatch 2 0.5 1
@@ -201,16 +216,7 @@ set ygate [expr {$ylatch - 1.22}]
 set pins1 [list \
     op [expr {$centre - 1.64}] $ylatch  on [expr {$centre - 1.2}] $ygate  dp [expr {$centre - 0.76}] $ylatch \
     dn [expr {$centre + 0.76}] $ylatch  op [expr {$centre + 1.2}] $ygate  on [expr {$centre + 1.64}] $ylatch]
-foreach {net x y} $pins1 {
-    set yt [dict get $chan1 $net]
-    if {$y == $ygate} {
-        gatevia $x $y
-        padfill $x [expr {$ylatch + 1.22}]
-    }
-    lane $x $y [reach $chan1 $net]
-    via via2 $x $yt
-    lappend reach1($net) $x
-}
+pins_to_channel $pins1 $chan1 $ygate [expr {$ylatch + 1.22}] reach1
 
 # latch pmos and precharge, mirrored about the centre line
 pmos Xlpp [expr {$centre - 3.5}] $ypmos 1 0.5
@@ -224,16 +230,7 @@ set pins2 [list \
     op [expr {$centre - 3.94}] $ypmos  on [expr {$centre - 3.5}] $ypgate  dp [expr {$centre - 2.255}] $ypmos \
     op [expr {$centre - 1.055}] $ypmos  on [expr {$centre + 1.055}] $ypmos  dn [expr {$centre + 2.255}] $ypmos \
     op [expr {$centre + 3.5}] $ypgate  on [expr {$centre + 3.94}] $ypmos]
-foreach {net x y} $pins2 {
-    set yt [dict get $chan2 $net]
-    if {$y == $ypgate} {
-        gatevia $x $y
-        padfill $x [expr {$ypmos + 0.72}]
-    }
-    lane $x $y [reach $chan2 $net]
-    via via2 $x $yt
-    lappend reach2($net) $x
-}
+pins_to_channel $pins2 $chan2 $ypgate [expr {$ypmos + 0.72}] reach2
 foreach x [list [expr {$centre - 3.06}] [expr {$centre - 1.745}] [expr {$centre - 0.545}] \
                [expr {$centre + 0.545}] [expr {$centre + 1.745}] [expr {$centre + 3.06}]] {
     lane $x $ypmos $yvdd
