@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png
+.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -59,3 +59,7 @@ layout-draw:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_adder.gds doc/begam_adder.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_comparator.gds doc/begam_comparator.png
+
+# the sinc3 decimator's self-checking testbench in Icarus
+decim:
+	$(SIM) decim_bench --corner tt --out build/decim
