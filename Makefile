@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim
+.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim model sndr budget
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +60,24 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_adder.gds doc/begam_adder.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_comparator.gds doc/begam_comparator.png
 
-# the sinc3 decimator's self-checking testbench in Icarus
+# the sinc3 decimator's self-checking testbench in Icarus, then the stock OpenROAD flow
 decim:
 	$(SIM) decim_bench --corner tt --out build/decim
+	$(SIM) decim_flow --corner tt --out build/decim_flow
+
+# the model's parameter file of one corner, from block runs on the netlist under test
+CORNER ?= slow
+PARAMS := build/model/$(CORNER)/begam_params.svh
+model:
+	$(SIM) model_params --corner $(CORNER) --out build/model-run-$(CORNER)
+	mkdir -p build/model/$(CORNER)
+	cp build/model-run-$(CORNER)/spec/model_params/$(CORNER)/begam_params.svh $(PARAMS)
+
+# a coherent 2.5 kHz tone through the model, SNDR from a Hann-windowed FFT
+sndr: model
+	$(PYTHON) -m begam.model $(PARAMS) --levels -20,-6,-3
+
+# the error budget at slow, written to doc/budget.md
+budget:
+	$(SIM) budget --corner slow --out build/budget
+	cp build/budget/spec/budget/slow/budget.md doc/budget.md

@@ -121,6 +121,10 @@ let threshold = (lo + hi)/2
 print threshold
 let threshold_a = threshold[2]
 let threshold_b = threshold[3]
+let threshold_high_mv = 1e3*threshold_a
+let threshold_low_mv = 1e3*threshold_b
+echo threshold_high_mv = $&threshold_high_mv
+echo threshold_low_mv = $&threshold_low_mv
 let threshold_error_mv = 1e3*vecmax(abs(threshold - nominal))
 
 * timed decisions at 2 mV beyond each threshold

@@ -12,7 +12,7 @@ module begam_model_tb;
 
     begam_modulator dut (.*);
 
-    real    amplitude = 0.5, tone_hz = 2500.0, level = 0.0;
+    real    amplitude = 0.5, tone_hz = 2500.0, level = 0.0, phase = 0.0;
     real    x1_start = 0.0, x2_start = 0.0;
     integer clocks = 65536, warmup = 64, seed = 1, noise = 1, start_state = 0;
     string  codes_path = "codes.txt", states_path = "";
@@ -22,6 +22,7 @@ module begam_model_tb;
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("tone=%f", tone_hz));
         void'($value$plusargs("level=%f", level));
+        void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("clocks=%d", clocks));
         void'($value$plusargs("warmup=%d", warmup));
         void'($value$plusargs("seed=%d", seed));
@@ -41,7 +42,7 @@ module begam_model_tb;
         end
 
         for (n = -warmup; n < clocks; n++) begin
-            u = level + amplitude * $sin(6.283185307179586 * tone_hz * n * PERIOD_NS * 1e-9);
+            u = level + amplitude * $sin(6.283185307179586 * tone_hz * n * PERIOD_NS * 1e-9 + phase);
             if (n == 0 && start_state) dut.set_state(x1_start, x2_start, u);
             #(PERIOD_NS / 2) p1 = 1'b1;
             #(PERIOD_NS / 2) p1 = 1'b0;

@@ -1,0 +1,251 @@
+"""Model parameters of one corner, from short block runs on the netlist under test.
+
+Run as a command (python3 -m begam.params OUT_FILE) inside a signoff command bench:
+it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs int1_step, adder_step, the
+comparator bench and the int1 noise deck in $SIGNOFF_DIR, and writes the
+SystemVerilog parameter file that model/begam_modulator.sv includes.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from begam import steps
+from begam.waveform import read_wrdata, value_at
+
+OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BOLTZMANN = 1.380649e-23
+
+# u - v of int1_step's step clock (u = +0.5 FS, DD), set in benches/int1_step.sp
+INT1_STEP_FS = 1.5
+# offset storage samples the inverter's noise in p1 and again in p2
+AUTOZERO_NOISE_FACTOR = 2.0
+# int1_step holds u = 0 and DN in clocks 0 to 3; clocks 2 and 3 give the drift
+OFFSET_CLOCKS = (2, 3)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def subckt_lines(netlist, name):
+    lines, inside = [], False
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", name]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                return lines
+            elif inside:
+                lines.append(line.rstrip("\n"))
+    raise RunError(f"{name} is not in {netlist}")
+
+
+def device_parameters(lines, instance, model):
+    """The parameters after the model name of one instance, such as 'w=1u l=1u ng=1'."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            if model not in words:
+                raise RunError(f"{instance} is not a {model}")
+            return " ".join(words[words.index(model) + 1:])
+    raise RunError(f"no {instance} in the netlist")
+
+
+def deck_body(path):
+    """A bench deck without its title, with its includes made absolute."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()[1:]
+    fixed = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.join(ROOT, match.group(1))}"
+        fixed.append(line)
+    return "\n".join(fixed)
+
+
+def write_deck(folder, name, body, env):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"* begam {name}, model parameters at {env['SIGNOFF_CORNER']}\n")
+        handle.write(f".include {env['SIGNOFF_HEADER']}\n")
+        handle.write(f".include {env['SIGNOFF_NETLIST']}\n")
+        handle.write(body + "\n")
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        for model in OSDI_MODELS:
+            handle.write(f"osdi {os.path.join(osdi, model)}\n")
+        handle.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return path
+
+
+def run_ngspice(folder, deck):
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^Error|timestep too small|simulation\(s\) aborted", text, re.M):
+        raise RunError(f"ngspice failed in {folder}")
+    return text
+
+
+def printed(text, name):
+    """The last 'name = number' that a run printed."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise RunError(f"no '{name} = number' in the run")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise RunError(f"{name} is not finite")
+    return value
+
+
+def int1_figures(folder, env):
+    deck = write_deck(folder, "int1_step", deck_body("benches/int1_step.sp"), env)
+    run_ngspice(folder, deck)
+    figures = steps.bench_figures("int1", folder)
+    time, vectors = read_wrdata(os.path.join(folder, "int1_step.txt"), steps.BENCHES["int1"])
+    vdd = float(np.median(vectors["vdd"]))
+    ends = steps.edges(time, vectors["p2"], vdd / 2, False)
+    differential = (vectors["outp"] - vectors["outn"]) / vdd
+    guard = steps.FINAL_GUARD_NS * 1e-9
+    first, second = (value_at(time, differential, ends[k] - guard) for k in OFFSET_CLOCKS)
+    return {"b_eff": abs(figures["step_fs"]) / INT1_STEP_FS, "int1_drift_fs": second - first}
+
+
+def adder_figures(folder, env):
+    deck = write_deck(folder, "adder_step", deck_body("benches/adder_step.sp"), env)
+    text = run_ngspice(folder, deck)
+    names = ["gain_u", "gain_x1", "gain_x2", "int2_gain", "offset_mv", "strobe_error_pct"]
+    return {name: printed(text, name) for name in names}
+
+
+def comparator_figures(folder, env):
+    deck = write_deck(folder, "comparator", deck_body("benches/comparator.sp"), env)
+    text = run_ngspice(folder, deck)
+    return {name: printed(text, name) for name in ["threshold_high_mv", "threshold_low_mv"]}
+
+
+def noise_figures(folder, env, netlist):
+    int1 = subckt_lines(netlist, "begam_int1")
+    int2 = subckt_lines(netlist, "begam_int2")
+    fills = {
+        "NMOS": device_parameters(int1, "Xinvpn", "sg13_lv_nmos"),
+        "PMOS": device_parameters(int1, "Xinvpp", "sg13_lv_pmos"),
+        "CS": "cap_cmim " + device_parameters(int1, "Xcsp", "cap_cmim"),
+        "CI": "cap_cmim " + device_parameters(int1, "Xcip", "cap_cmim"),
+        "CC": "cap_cmim " + device_parameters(int1, "Xccp", "cap_cmim"),
+        "CLOAD": "cap_cmim " + device_parameters(int2, "Xcsp", "cap_cmim"),
+    }
+    with open(os.path.join(ROOT, "benches/int1_noise.sp.in")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    for key, value in fills.items():
+        body = body.replace(f"@{key}@", value)
+    deck = write_deck(folder, "int1_noise", body, env)
+    text = run_ngspice(folder, deck)
+    return {"cs_ff": printed(text, "cs_ff"), "out_noise_v2": printed(text, "out_noise_v2")}
+
+
+def capacitor_ratio(netlist, cell, sampling, integrating):
+    lines = subckt_lines(netlist, cell)
+    areas = []
+    for instance in (sampling, integrating):
+        words = dict(re.findall(r"(\w+)=([\d.]+)u", device_parameters(lines, instance, "cap_cmim")))
+        areas.append(float(words["w"]) * float(words["l"]))
+    return areas[0] / areas[1]
+
+
+def parameters(env):
+    work = env["SIGNOFF_DIR"]
+    netlist = env["SIGNOFF_NETLIST"]
+    vdd = float(env["SIGNOFF_VDD"])
+    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {
+            "int1": pool.submit(int1_figures, os.path.join(work, "int1_step"), env),
+            "adder": pool.submit(adder_figures, os.path.join(work, "adder_step"), env),
+            "comparator": pool.submit(comparator_figures, os.path.join(work, "comparator"), env),
+            "noise": pool.submit(noise_figures, os.path.join(work, "int1_noise"), env, netlist),
+        }
+        runs = {name: job.result() for name, job in jobs.items()}
+
+    b = capacitor_ratio(netlist, "begam_int1", "Xcsp", "Xcip")
+    a2 = capacitor_ratio(netlist, "begam_int2", "Xcsp", "Xcip")
+    int1, adder, comparator, noise = runs["int1"], runs["adder"], runs["comparator"], runs["noise"]
+    strobe = adder["strobe_error_pct"] / 100
+
+    # kT/C of both sides and both phases, and the inverter's sampled noise, input-referred
+    ktc = 8 * BOLTZMANN * kelvin / (noise["cs_ff"] * 1e-15)
+    inverter = 2 * AUTOZERO_NOISE_FACTOR * noise["out_noise_v2"] / b ** 2
+    values = {
+        "B": b,
+        "A2": a2,
+        "LEAK1": int1["b_eff"] / b,
+        "LEAK2": adder["int2_gain"] / a2,
+        "GAIN_U": adder["gain_u"] / (1 - strobe),
+        "GAIN_X1": adder["gain_x1"] / (1 - strobe),
+        "GAIN_X2": adder["gain_x2"] / (1 - strobe),
+        "STROBE": strobe,
+        "ADDER_OFF": adder["offset_mv"] * 1e-3 / vdd,
+        "INT1_OFF": int1["int1_drift_fs"] / int1["b_eff"],
+        "TH_HIGH": comparator["threshold_high_mv"] * 1e-3 / vdd,
+        "TH_LOW": comparator["threshold_low_mv"] * 1e-3 / vdd,
+        "NOISE_RMS": math.sqrt(ktc + inverter) / vdd,
+    }
+    notes = {
+        "KTC_RMS": math.sqrt(ktc) / vdd,
+        "INVERTER_RMS": math.sqrt(inverter) / vdd,
+        "CS1_FF": noise["cs_ff"],
+    }
+    return values, notes
+
+
+def write_parameters(path, values, notes, env):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"// generated by begam/params.py from block runs at {env['SIGNOFF_CORNER']}, "
+                     f"{env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C; do not edit\n")
+        handle.write("// NOISE_RMS is an estimate: kT/C of CS1 and int1's inverter noise from .noise\n")
+        for name, value in values.items():
+            handle.write(f"localparam real {name} = {value:.9g};\n")
+        for name, value in notes.items():
+            handle.write(f"localparam real {name} = {value:.9g};\n")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m begam.params OUT_FILE")
+    try:
+        env = environment()
+        values, notes = parameters(env)
+    except (RunError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    write_parameters(argv[1], values, notes, env)
+    for name, value in {**values, **notes}.items():
+        print(f"param_{name.lower()} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
