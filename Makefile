@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim model sndr budget
+.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -57,8 +57,8 @@ layout-draw:
 
 # pictures of the drawn blocks for doc/
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_adder.gds doc/begam_adder.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/begam_comparator.gds doc/begam_comparator.png
+	$(PYTHON_EXE) scripts/layout_png.py doc/begam_adder.png build/layout/begam_adder.gds
+	$(PYTHON_EXE) scripts/layout_png.py doc/begam_comparator.png build/layout/begam_comparator.gds
 
 # the sinc3 decimator's self-checking testbench in Icarus, then the stock OpenROAD flow
 decim:
@@ -81,3 +81,14 @@ sndr: model
 budget:
 	$(SIM) budget --corner slow --out build/budget
 	cp build/budget/spec/budget/slow/budget.md doc/budget.md
+
+# doc/datasheet.md from the last signoff run in build/signoff/begam, a power run and the model at slow
+# (needs matplotlib and the drawn core from make layout)
+datasheet:
+	test -f build/signoff/begam/spec/table.md
+	$(SIM) power --corner tt --out build/power
+	$(MAKE) model CORNER=slow
+	$(PYTHON_EXE) scripts/layout_png.py doc/begam_core.png build/layout/begam_adder.gds \
+	  build/layout/begam_comparator.gds build/layout/begam_comparator.gds
+	$(PYTHON) -m begam.datasheet --spec build/signoff/begam --power build/power/spec/power/tt/run.log \
+	  --params build/model/slow/begam_params.svh
