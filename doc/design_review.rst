@@ -28,23 +28,23 @@ Plan review
    * - The quantization line used the linear formula although the three-level quantizer overloads
      - major
      - Quantization taken from the iterated loop
-     - make budget, against the ideal loop
-     - no
+     - make budget (doc/budget.md); tests/test_model.py checks the iterated loop against the ideal model within 0.5 dB over four tone phases
+     - yes
    * - The idle-row budget booked half of the window end effect
      - major
      - Input-referred offset after auto-zero limited to 2 mV
-     - idle bench prints x1 at the window edges and the end effect
+     - idle bench prints x1 at the window edges and the end effect; tests/test_model.py runs the model at 0, 1 and 2 mV of offset from 24 start states each and holds every 256-clock mean under 0.01 FS
      - yes
    * - Swing bounds and int1's worst step were understated
      - minor
      - Swings from the iterated loop, int1_step takes the wrong extreme level for 40 ns and then the opposite one
-     - int1_step at every corner; model histograms later
-     - int1_step yes, histograms no
+     - int1_step at every corner; model_sndr prints the model's histograms of x1, x2 and y at 0.7 FS (peaks 0.47, 0.27 and 0.60 FS at slow)
+     - yes
    * - Window effects used up most of the model agreement row
      - minor
      - The model starts from the transistor run's integrator states, with its noise off
-     - model_agreement at tt
-     - no
+     - model_agreement at tt, each level
+     - yes
    * - The CPU budget did not add up
      - minor
      - 1 ns steps or more, 16 clocks of warm-up, faults on short benches, no run over 12 CPU minutes
@@ -99,8 +99,8 @@ First landing
    * - L4. The inverter gives about 30 dB, against the 40 dB that the budget assumes
      - major
      - Longer channels do not help through the offset capacitor (32 dB at L = 1u, no more at 2u or 3u). We keep it and carry the measured gains (b = 0.48, a2 = 0.47, adder 10 % low) into the model
-     - int1_step, int2_step and adder_step print the effective coefficients
-     - yes, the model later
+     - int1_step, int2_step and adder_step print the effective coefficients. The model takes them as leaks of 3.2 % (int1) and 3.1 % (int2) a period at slow, and make budget books their cost at 77.4 dB alone at -6 dBFS
+     - yes
    * - L5. int1's output common mode needed about 30 clocks from the operating point
      - major
      - Common-mode caps of 3 Cu (16/22 a clock instead of 16/18), and the benches start the floating plates at VCM

@@ -1,6 +1,6 @@
 # begam
 
-begam is the audio and sensor ADC front end of a microcontroller family on IHP SG13G2. It is a second-order, feedforward, 1.5-bit switched-capacitor delta-sigma modulator sampling at 2.56 MHz with OSR 64 (20 kHz band), running from one 1.14 to 1.32 V supply at 0 to 85 C. Both integrators and the analog adder are CMOS inverters with offset-storage auto-zero. The feedforward sum is formed by a quarter-size auto-zeroed inverter adder that resets its integrating capacitor on p2r and sums the feedforward charges on p1. A sinc3 filter will decimate the three-level output by 64.
+begam is the audio and sensor ADC front end of a microcontroller family on IHP SG13G2. It is a second-order, feedforward, 1.5-bit switched-capacitor delta-sigma modulator sampling at 2.56 MHz with OSR 64 (20 kHz band), running from one 1.14 to 1.32 V supply at 0 to 85 C. Both integrators and the analog adder are CMOS inverters with offset-storage auto-zero. The feedforward sum is formed by a quarter-size auto-zeroed inverter adder that resets its integrating capacitor on p2r and sums the feedforward charges on p1. A sinc3 filter decimates the three-level output by 64.
 
 ```
  inp/inn --+--> [int1  b=1/2] --x1--+--> [int2  a2=1/2] --x2--+
@@ -37,22 +37,37 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.009 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
-| peak_sndr, model_agreement | | none: the model is not built yet | | pending |
-| dynamic_range (stretch) | 80 dB | none: the model is not built yet | | printed as not measured |
-| decimator rows | | none: the decimator is not built yet | | pending |
+| peak_sndr | 70 dB | 73.8 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr bench |
+| dynamic_range (stretch) | 80 dB | 65.8 dB, missed | slow | the same run; the estimated inverter and kT/C noise set the floor |
+| model_agreement | 0.02 FS | 0 FS at +0.5 FS (all 256 codes equal) | tt | model against a 256-clock transistor run of the extracted core, model_agreement bench |
+| decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
+| decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
+| decimator_route | 0 | 0 violations | one run | the same flow |
 
 The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit db7d072 gave these figures (its spec/table.md) and took 37 minutes on 8 cores, over the 30-minute aim; each modulator run takes 10 to 12 CPU minutes at reltol 1e-4, the idle run 17 and the 80 comparator samples 85 in all. The adder's gains sit about 10 % under nominal on the schematic and x1's 8 % lower again when extracted (adder_step prints them); the model will carry the extracted gains. `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png and doc/begam_comparator.png (`make layout-png`).
 
 ## Set-up
 
-The project needs the sign-off tool `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy and pytest. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the sign-off tool `signoff`, which is its sign-off: only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Magic, netgen and KLayout with its Python module, Icarus Verilog, Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and Python 3 with NumPy and pytest (matplotlib for `make datasheet` only).
 
 ```
 make typ     # the whole modulator on transistors at typical, one run per input level
 make test    # the project's own tests
 ```
 
-`make corners` runs the modulator at tt, slow and fast, `make idle`, `make startup`, `make steps` and `make comparator` run the other benches, `make mc` the comparator's 40 mismatch samples at slow and both temperatures, and `make blocks` the clock and DAC benches. `make layout` draws the adder and the comparator with Magic, matches and extracts them; it needs Magic, netgen and KLayout with its Python module. `make crossings` runs the block benches at the crossings of the ranges, outside CI. CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every bench run.
+| Target | What it runs |
+|---|---|
+| `make corners`, `make idle`, `make startup`, `make steps`, `make comparator` | the transistor benches at their corners |
+| `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C |
+| `make layout` | draws the adder and the comparator with Magic, matches and extracts them |
+| `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh |
+| `make sndr` | a coherent 2.5 kHz tone through that model, SNDR from a Hann-windowed FFT |
+| `make budget` | the error budget at slow, doc/budget.md |
+| `make decim` | the decimator's Icarus testbench, then its stock OpenROAD flow |
+| `make datasheet` | doc/datasheet.md and its plots, from the last `signoff run signoff/begam.toml` |
+| `make crossings` | the block benches at the crossings of the ranges, outside CI |
+
+CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every ngspice run.
 
 ## Repository
 
@@ -62,8 +77,11 @@ make test    # the project's own tests
 | layout/ | Magic Tcl scripts of the drawn blocks, and the GDS step for rhigh's layers |
 | netlist/ | begam_quantizer and begam_modulator |
 | benches/ | ngspice decks |
-| begam/ | Python product code: the ideal loop, the figures taken from bench waveforms |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| begam/ | Python product code: the ideal loop, bench figures, SNDR, model parameters, budget, datasheet |
+| model/ | the real-number model of the loop and its driver, in SystemVerilog |
+| rtl/, tb/ | the sinc3 decimator and its self-checking testbench |
+| flow/ | the decimator's OpenROAD flow settings, constraints and timing script |
+| signoff/ | the configurations, the locked limits copy and the pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
-| doc/ | design review table, failure notes, crossing runs, layout plots |
+| doc/ | datasheet, budget, design review table, failure notes, crossing runs, plots |
 | crossings/, scripts/ | the crossing configuration and its runner, the layout plot script |

@@ -66,3 +66,14 @@ At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a 
 - Comparator: the first drawn cut matched LVS and DRC but put every threshold about 40 mV inward, an offset common to both comparators. About 0.4 fF of imbalance did it: op ran beside dn, on beside clk, and the clock spine was on one side only. The cell is now mirrored, with grounded shields between track groups, op and on tracks of equal length and a clock spine on each side (threshold error 10 to 13 mV at tt). Every 0.1 fF of imbalance on op, on, dp or dn moves the threshold by 10 to 20 mV.
 - Adder, extracted: the output common mode sat 30 to 49 mV above VDD/2 in the adder-driven comparator bench and 55 to 74 mV above it in the modulator runs, against 1 to 4 mV and 15 to 19 mV on the schematic, so the adder_cm_error row failed. The inverter gate track ran beside the p2r track only (1.17 fF against 0.18 fF to p2rb), and the p2r edge at the end of auto-zero put about 1.2 fC on the gate. The gate track now runs between p2r and p2rb (1.26 and 1.03 fF), and the adder alone sits 8 mV above VDD/2 at tt.
 - Adder, extracted: the x1 and x2 tracks run side by side (6.8 fF from x1p to x2n and from x1n to x2p). When the int2_step bench moves x1 in the middle of int2's integrating phase, x2 jumps by 14 mV, so int2_overshoot reads 6.0 % at slow (0.001 % on the schematic) and int1_cm_overshoot 6.1 % at tt (0.5 %), both within their 10 % rows. Running u between x1 and x2 cut the coupling to 1.5 fF and int2_overshoot to 2.1 %, but in CI int1_cm_overshoot rose to 13.0 % at slow and failed its row, so that change was taken back. Parting these tracks needs its own channel slot; an extra slot in the present channel shorted x2 to the tap rail.
+
+## Model, decimator and flow
+
+- The first model parameter run stopped in int1_step with "unknown subckt sg13g2_buf_2". A command bench's $SIGNOFF_NETLIST holds only the cells that its cell key names, kit cells included, so model_sndr and model_agreement list every block and kit cell that their decks use.
+- The agreement deck includes benches/modulator_bench.spice, whose own includes are relative to the project root, and ngspice looked for them in the run folder. The run folders now get a start-up file that adds the project root to ngspice's source path.
+- The ladder's noise deck printed no spot density, because after `noise` the current plot is the integrated one (noise2). The deck selects noise1 before it reads onoise_spectrum.
+- model_sndr first failed at -80 dBFS. The tone is far inside the quantizer's dead zone there, the loop idles at DN and the record holds no signal at all, so the SNDR code refuses it. The sweep starts at -60 dBFS, and the dynamic range comes from the points at -60 to -40 dBFS.
+- The planted fault with int2's integrating capacitors halved was not caught: the model still gave 74.1 dB at slow (`signoff run signoff/begam.toml --only faults`). Doubling a2 moves the linear NTF's poles, but the three-level quantizer's effective gain follows, and the model has no limit on the integrator outputs, so x2 may reach 1.2 FS where int2 would clip. The case stays in as a listed miss in signoff/pending. The caught model fault halves int1's integrating capacitors instead (65.4 dB at slow).
+- The stock flow stopped in OpenSTA with STA-0171 on the `signed` output port that Yosys's own Verilog reader writes into the netlist. The flow reads the RTL with slang (SYNTH_HDL_FRONTEND = slang).
+- `set_timing_derate -early 0.95 -late 1.05` is refused (STA-0110), so the timing script gives the two derates in two commands. In a fresh OpenROAD session without the platform's setRC.tcl, estimated wires had no capacitance (EST-0018), so the fallback for a missing SPEF sources it first.
+- In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit known, which added false unknown codes in the decimator testbench. The testbench finds unknowns with a reduction XOR compared against X.
