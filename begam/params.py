@@ -2,8 +2,9 @@
 
 Run as a command (python3 -m begam.params OUT_FILE) inside a signoff command bench:
 it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs int1_step, adder_step, the
-comparator bench and the int1 noise deck in $SIGNOFF_DIR, and writes the
-SystemVerilog parameter file that model/begam_modulator.sv includes.
+comparator bench, the int1 noise deck and an inverter sweep in $SIGNOFF_DIR, and writes the
+SystemVerilog parameter file that model/begam_modulator.sv includes. The integrator
+output limits come from a DC sweep of int1's and int2's inverters.
 """
 
 import math
@@ -28,6 +29,8 @@ INT1_STEP_FS = 1.5
 AUTOZERO_NOISE_FACTOR = 2.0
 # int1_step holds u = 0 and DN in clocks 0 to 3; clocks 2 and 3 give the drift
 OFFSET_CLOCKS = (2, 3)
+# an integrator output is taken as limited where its inverter's gain falls to half its peak
+SWING_GAIN_SHARE = 0.5
 
 
 class RunError(RuntimeError):
@@ -166,6 +169,49 @@ def noise_figures(folder, env, netlist):
     return {"cs_ff": printed(text, "cs_ff"), "out_noise_v2": printed(text, "out_noise_v2")}
 
 
+def output_limit(vin, vout, vcm, vdd, share=SWING_GAIN_SHARE):
+    """Differential output limit (FS) where the inverter's gain falls to a share of its peak."""
+    gain = -np.gradient(vout, vin)
+    peak = int(np.argmax(gain))
+    if gain[peak] <= 1 or peak in (0, len(gain) - 1):
+        raise RunError("the inverter sweep has no gain peak inside its range")
+    inside = gain >= share * gain[peak]
+    lower, upper = peak, peak
+    while lower > 0 and inside[lower - 1]:
+        lower -= 1
+    while upper < len(gain) - 1 and inside[upper + 1]:
+        upper += 1
+    if lower == 0 or upper == len(gain) - 1:
+        raise RunError("the inverter's gain does not fall inside the sweep")
+    swing = min(vcm - vout[upper], vout[lower] - vcm)
+    if swing <= 0:
+        raise RunError("VCM lies outside the inverter's linear range")
+    return 2 * swing / vdd
+
+
+def swing_figures(folder, env, netlist):
+    int1 = subckt_lines(netlist, "begam_int1")
+    int2 = subckt_lines(netlist, "begam_int2")
+    fills = {
+        "NMOS1": device_parameters(int1, "Xinvpn", "sg13_lv_nmos"),
+        "PMOS1": device_parameters(int1, "Xinvpp", "sg13_lv_pmos"),
+        "NMOS2": device_parameters(int2, "Xinvpn", "sg13_lv_nmos"),
+        "PMOS2": device_parameters(int2, "Xinvpp", "sg13_lv_pmos"),
+    }
+    with open(os.path.join(ROOT, "benches/inverter_swing.sp.in")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    for key, value in fills.items():
+        body = body.replace(f"@{key}@", value)
+    deck = write_deck(folder, "inverter_swing", body, env)
+    run_ngspice(folder, deck)
+    table = np.loadtxt(os.path.join(folder, "inverter_swing.txt"))
+    if table.ndim != 2 or table.shape[1] != 6 or table.shape[0] < 100:
+        raise RunError("the inverter sweep wrote no table")
+    vin, vdd = table[:, 0], float(np.median(table[:, 5]))
+    return {"x1_limit": output_limit(vin, table[:, 1], vdd / 2, vdd),
+            "x2_limit": output_limit(vin, table[:, 3], vdd / 2, vdd)}
+
+
 def capacitor_ratio(netlist, cell, sampling, integrating):
     lines = subckt_lines(netlist, cell)
     areas = []
@@ -186,6 +232,7 @@ def parameters(env):
             "adder": pool.submit(adder_figures, os.path.join(work, "adder_step"), env),
             "comparator": pool.submit(comparator_figures, os.path.join(work, "comparator"), env),
             "noise": pool.submit(noise_figures, os.path.join(work, "int1_noise"), env, netlist),
+            "swing": pool.submit(swing_figures, os.path.join(work, "inverter_swing"), env, netlist),
         }
         runs = {name: job.result() for name, job in jobs.items()}
 
@@ -211,6 +258,8 @@ def parameters(env):
         "TH_HIGH": comparator["threshold_high_mv"] * 1e-3 / vdd,
         "TH_LOW": comparator["threshold_low_mv"] * 1e-3 / vdd,
         "NOISE_RMS": math.sqrt(ktc + inverter) / vdd,
+        "X1_LIMIT": runs["swing"]["x1_limit"],
+        "X2_LIMIT": runs["swing"]["x2_limit"],
     }
     notes = {
         "KTC_RMS": math.sqrt(ktc) / vdd,

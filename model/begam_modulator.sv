@@ -1,8 +1,9 @@
 // begam_modulator: real-number model of the modulator loop, one update per clock.
 // Each rising edge of p1 runs one period of the loop equations in FS: int2 integrates
 // x1 of the last period, the adder sums u, x1 and the fresh x2, the two comparators
-// decide, and int1 integrates u less the DAC level. Leaks, gains, offsets, thresholds
-// and noise come from the corner's parameter file (make model), else the plan's ideal loop.
+// decide, and int1 integrates u less the DAC level. Leaks, gains, offsets, thresholds,
+// output limits and noise come from the corner's parameter file (make model), else the
+// plan's ideal loop.
 `timescale 1ns/1ps
 
 module begam_modulator (
@@ -32,6 +33,8 @@ module begam_modulator (
     localparam real TH_HIGH   = 1.0 / 6;
     localparam real TH_LOW    = -1.0 / 6;
     localparam real NOISE_RMS = 0.0;      // input-referred, per sample
+    localparam real X1_LIMIT  = 1.0e9;    // no output limit
+    localparam real X2_LIMIT  = 1.0e9;
 `endif
 
     // noise switch and seed, set by the testbench
@@ -42,6 +45,10 @@ module begam_modulator (
     real x2_state = 0.0;
     real u_half   = 0.0;
     bit  started  = 1'b0;
+
+    function automatic real limit(input real value, input real bound);
+        return (value > bound) ? bound : ((value < -bound) ? -bound : value);
+    endfunction
 
     function automatic real gauss();
         real u1, u2;
@@ -77,7 +84,7 @@ module begam_modulator (
             un = un + NOISE_RMS * gauss();
 
         // int2 integrates x1 of the last period
-        x2_state = LEAK2 * (x2_state + A2 * x1_state);
+        x2_state = limit(LEAK2 * (x2_state + A2 * x1_state), X2_LIMIT);
 
         // adder, read at the strobe
         sum = (1.0 - STROBE) * (GAIN_U * u_half + GAIN_X1 * x1_state + GAIN_X2 * x2_state) + ADDER_OFF;
@@ -91,7 +98,7 @@ module begam_modulator (
             v = 0.0;
 
         // int1 integrates u less the DAC level
-        x1_state = LEAK1 * (x1_state + B * (un - v));
+        x1_state = limit(LEAK1 * (x1_state + B * (un - v)), X1_LIMIT);
         u_half = u;
 
         code_du <= (v > 0.5);

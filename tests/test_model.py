@@ -93,7 +93,8 @@ def offset_variant(folder, offset_fs):
     path = os.path.join(folder, f"offset_{offset_fs:.5f}.svh")
     values = {"B": 0.5, "A2": 0.5, "LEAK1": 1.0, "LEAK2": 1.0, "GAIN_U": 1 / 3, "GAIN_X1": 2 / 3,
               "GAIN_X2": 4 / 3, "STROBE": 0.0, "ADDER_OFF": 0.0, "INT1_OFF": offset_fs,
-              "TH_HIGH": 1 / 6, "TH_LOW": -1 / 6, "NOISE_RMS": 0.0}
+              "TH_HIGH": 1 / 6, "TH_LOW": -1 / 6, "NOISE_RMS": 0.0,
+              "X1_LIMIT": 1e9, "X2_LIMIT": 1e9}
     params.write_parameters(path, values, {}, {"SIGNOFF_CORNER": "test", "SIGNOFF_VDD": "1.14",
                                                "SIGNOFF_TEMP": "0"})
     return model.build(path, os.path.join(folder, f"offset_{offset_fs:.5f}"))
@@ -111,3 +112,29 @@ def test_two_millivolts_of_offset_hold_the_idle_row_from_any_start(tmp_path):
                                  noise=False, start=start)
             worst = max(worst, abs(codes.mean()))
         assert worst < 0.01, f"{millivolts} mV: worst idle mean {worst}"
+
+
+def inverter(vin, centre=0.6, span=0.4, width=0.01, vdd=1.2):
+    return centre - span * np.tanh((vin - 0.55) / width)
+
+
+def test_output_limit_known_answer():
+    vin = np.linspace(0.4, 0.7, 6001)
+    # the gain halves where tanh reaches 1/sqrt(2), 0.2828 V either side of the trip point
+    limit = params.output_limit(vin, inverter(vin), vcm=0.6, vdd=1.2)
+    assert limit == pytest.approx(2 * 0.4 / np.sqrt(2) / 1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("centre", [0.55, 0.65])
+def test_output_limit_takes_the_nearer_side(centre):
+    vin = np.linspace(0.4, 0.7, 6001)
+    limit = params.output_limit(vin, inverter(vin, centre=centre), vcm=0.6, vdd=1.2)
+    assert limit == pytest.approx(2 * (0.4 / np.sqrt(2) - 0.05) / 1.2, rel=3e-3)
+
+
+def test_output_limit_fails_without_gain():
+    vin = np.linspace(0.4, 0.7, 601)
+    with pytest.raises(params.RunError):
+        params.output_limit(vin, np.full(vin.size, 0.6), vcm=0.6, vdd=1.2)
+    with pytest.raises(params.RunError):
+        params.output_limit(vin, inverter(vin, width=1.0), vcm=0.6, vdd=1.2)
