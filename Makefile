@@ -75,7 +75,7 @@ model:
 
 # a coherent 2.5 kHz tone through the model, SNDR from a Hann-windowed FFT
 sndr: model
-	$(PYTHON) -m begam.model $(PARAMS) --levels -20,-6,-3
+	$(PYTHON) -m begam.model $(PARAMS) --levels=-20,-6,-3
 
 # the error budget at slow, written to doc/budget.md
 budget:
