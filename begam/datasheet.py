@@ -132,7 +132,7 @@ def plot_spectrum(params, folder, path):
     axes.set_xlim(100, model.FS / 2)
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("power (dBFS, Hann)")
+    axes.set_ylabel("power per bin (dBFS, Hann)")
     axes.set_title(f"model at slow, 1.14 V, 0 C: 2.5 kHz at -6 dBFS, SNDR {result.sndr_db:.1f} dB", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -200,7 +200,9 @@ def write(arguments):
     out.append("\nThe comparator's mismatch rows also run at 85 C at the slow corner.\n")
     out.append("## Performance\n")
     out.append(f"Every figure below comes from {run}, spec/table.md. {match} The worst figure over the row's "
-               "corners is given, with the run where it was found.\n")
+               "corners is given, with the run where it was found. The status is signoff's own, which says "
+               "'on the schematic' for any run in which some block is not drawn. The source column names the "
+               "blocks that were simulated from their extraction.\n")
     out.append("| Row | Limit | Figure | Where | Source | Status |\n|---|---|---|---|---|---|")
     for name, spec in limits.items():
         entry = table.get(spec.get("about", ""))
@@ -226,8 +228,8 @@ def write(arguments):
               ("DAC references", "dac_uw", "vdd"), ("VCM source", "vcm_uw", "vcm"),
               ("clock buffers", "clocks_uw", "vddd"), ("decoder and DAC drivers", "decoder_uw", "vddd")]
     for label, key, supply in labels:
-        out.append(f"| {label} | {supply} | {power[key]:.1f} |")
-    out.append(f"| analog total (vdd and vcm) | | {total_vdd:.1f} |")
+        out.append(f"| {label} | {supply} | {power[key]:.2f} |")
+    out.append(f"| analog total (vdd and vcm) | | {total_vdd:.2f} |")
     out.append("\n## Pending\n")
     rows = pending_rows()
     if rows:

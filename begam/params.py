@@ -101,6 +101,17 @@ def write_deck(folder, name, body, env):
     return path
 
 
+def template_deck(folder, name, fills, env):
+    """A deck from benches/NAME.sp.in with its @KEY@ fields filled from the netlist under test."""
+    with open(os.path.join(ROOT, f"benches/{name}.sp.in")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    for key, value in fills.items():
+        body = body.replace(f"@{key}@", value)
+    if "@" in body:
+        raise RunError(f"{name}: a field was left unfilled")
+    return write_deck(folder, name, body, env)
+
+
 def run_ngspice(folder, deck):
     with open(os.path.join(folder, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
@@ -160,12 +171,7 @@ def noise_figures(folder, env, netlist):
         "CC": "cap_cmim " + device_parameters(int1, "Xccp", "cap_cmim"),
         "CLOAD": "cap_cmim " + device_parameters(int2, "Xcsp", "cap_cmim"),
     }
-    with open(os.path.join(ROOT, "benches/int1_noise.sp.in")) as handle:
-        body = handle.read().split("\n", 1)[1]
-    for key, value in fills.items():
-        body = body.replace(f"@{key}@", value)
-    deck = write_deck(folder, "int1_noise", body, env)
-    text = run_ngspice(folder, deck)
+    text = run_ngspice(folder, template_deck(folder, "int1_noise", fills, env))
     return {"cs_ff": printed(text, "cs_ff"), "out_noise_v2": printed(text, "out_noise_v2")}
 
 
@@ -198,12 +204,7 @@ def swing_figures(folder, env, netlist):
         "NMOS2": device_parameters(int2, "Xinvpn", "sg13_lv_nmos"),
         "PMOS2": device_parameters(int2, "Xinvpp", "sg13_lv_pmos"),
     }
-    with open(os.path.join(ROOT, "benches/inverter_swing.sp.in")) as handle:
-        body = handle.read().split("\n", 1)[1]
-    for key, value in fills.items():
-        body = body.replace(f"@{key}@", value)
-    deck = write_deck(folder, "inverter_swing", body, env)
-    run_ngspice(folder, deck)
+    run_ngspice(folder, template_deck(folder, "inverter_swing", fills, env))
     table = np.loadtxt(os.path.join(folder, "inverter_swing.txt"))
     if table.ndim != 2 or table.shape[1] != 6 or table.shape[0] < 100:
         raise RunError("the inverter sweep wrote no table")
