@@ -15,7 +15,7 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; the rows not met or not built stand in signoff/pending, which CI prints. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the Run column names another command.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. All three configurations end in SIGNOFF PASS, and signoff/pending, which CI prints, is empty. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
 
 | Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
@@ -37,14 +37,28 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.009 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
-| peak_sndr | 70 dB | 73.8 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr bench |
+| peak_sndr | 70 dB | 73.8 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
 | dynamic_range (stretch) | 80 dB | 65.8 dB, missed | slow | the same run; the estimated inverter and kT/C noise set the floor |
-| model_agreement | 0.02 FS | 0 FS at +0.5 FS (all 256 codes equal) | tt | model against a 256-clock transistor run of the extracted core, model_agreement bench |
+| model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit db7d072 gave these figures (its spec/table.md) and took 37 minutes on 8 cores, over the 30-minute aim; each modulator run takes 10 to 12 CPU minutes at reltol 1e-4, the idle run 17 and the 80 comparator samples 85 in all. The adder's gains sit about 10 % under nominal on the schematic and x1's 8 % lower again when extracted (adder_step prints them); the model will carry the extracted gains. `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png and doc/begam_comparator.png (`make layout-png`).
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit f9c7e65 gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught. It took 48.5 minutes on 8 cores (291 CPU minutes), well over the 30-minute aim: each modulator run takes 10 to 12 CPU minutes at reltol 1e-4, the idle run 17, each agreement run 20 and the 80 comparator samples 85 in all, and the three agreement runs started about 27 minutes into the run.
+
+The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): the integrators' gains as leaks (3.2 % and 3.1 % a period at slow), the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 73.8 dB near -3 dBFS. Its dynamic range, a stretch row, is 65.8 dB, because the leaky loop holds small inputs in the three-level quantizer's dead zone (doc/failures.md). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (32.7 dB at slow) |
+| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | peak_sndr (59.0 dB at slow) |
+| sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
+| reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
 
 ## Set-up
 

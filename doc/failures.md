@@ -73,7 +73,7 @@ At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a 
 - The agreement deck includes benches/modulator_bench.spice, whose own includes are relative to the project root, and ngspice looked for them in the run folder. The run folders now get a start-up file that adds the project root to ngspice's source path.
 - The ladder's noise deck printed no spot density, because after `noise` the current plot is the integrated one (noise2). The deck selects noise1 before it reads onoise_spectrum.
 - model_sndr first failed at -80 dBFS. The tone is far inside the quantizer's dead zone there, the loop idles at DN and the record holds no signal at all, so the SNDR code refuses it. The sweep starts at -60 dBFS, and the dynamic range comes from the points at -60 to -40 dBFS.
-- The planted fault with int2's integrating capacitors halved was not caught at first: the model still gave 74.1 dB at slow. Doubling a2 moves the linear NTF's poles, but the three-level quantizer's effective gain follows, and the model then had no limit on the integrator outputs, so x2 reached 1.2 FS where int2 would clip. The model now limits x1 and x2 where their inverters' gain falls to half its peak (a DC sweep of each inverter on the netlist under test, 0.58 and 0.59 FS at slow). The healthy loop stays at 73.8 dB, because x1 and x2 peak at 0.47 and 0.27 FS, and the fault now reads 59.0 dB (`signoff sim signoff/begam.toml model_sndr --corner slow` on a patched copy). A second model fault halves int1's integrating capacitors (65.4 dB at slow, before the limits).
+- The planted fault with int2's integrating capacitors halved was not caught at first: the model still gave 74.1 dB at slow. Doubling a2 moves the linear NTF's poles, but the three-level quantizer's effective gain follows, and the model then had no limit on the integrator outputs, so x2 reached 1.2 FS where int2 would clip. The model now limits x1 and x2 where their inverters' gain falls to half its peak (a DC sweep of each inverter on the netlist under test, 0.58 and 0.59 FS at slow). The healthy loop stays at 73.8 dB, because x1 and x2 peak at 0.47 and 0.27 FS, and the fault now reads 59.0 dB (`signoff sim signoff/begam.toml model_sndr --corner slow` on a patched copy). A second model fault halves int1's integrating capacitors (65.4 dB at slow before the limits, 32.7 dB with them in the CI run of f9c7e65).
 - The stock flow stopped in OpenSTA with STA-0171 on the `signed` output port that Yosys's own Verilog reader writes into the netlist. The flow reads the RTL with slang (SYNTH_HDL_FRONTEND = slang).
 - `set_timing_derate -early 0.95 -late 1.05` is refused (STA-0110), so the timing script gives the two derates in two commands. In a fresh OpenROAD session without the platform's setRC.tcl, estimated wires had no capacitance (EST-0018), so the fallback for a missing SPEF sources it first.
 - In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit known, which added false unknown codes in the decimator testbench. The testbench finds unknowns with a reduction XOR compared against X.
