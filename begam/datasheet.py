@@ -25,7 +25,7 @@ SOURCES = {
     "modulator": "transistors: extracted adder and comparators, other blocks schematic",
     "idle": "transistors: extracted adder and comparators, other blocks schematic",
     "startup": "transistors: extracted adder and comparators, other blocks schematic",
-    "comparator": "extracted comparators, schematic ladder, 40 mismatch samples at each temperature",
+    "comparator": "extracted comparators, schematic ladder",
     "comparator_adder": "extracted adder and comparators, schematic int2 and ladder",
     "int1_step": "schematic int1, extracted adder as its load",
     "int2_step": "schematic int2, extracted adder as its load",
@@ -73,6 +73,19 @@ def read_table(spec_folder):
             raise ValueError(f"{path}: a row has {len(cells)} columns")
         table[cells[0]] = dict(zip(["about", "limit", "worst", "unit", "where", "least", "greatest", "status"], cells))
     return table
+
+
+def run_counts(spec_folder):
+    """How many runs (corners, levels and samples) gave each row a figure."""
+    counts = {}
+    with open(os.path.join(spec_folder, "spec", "values.csv"), newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "value"} <= set(reader.fieldnames):
+            raise ValueError("values.csv has no row and value columns")
+        for record in reader:
+            if record["value"].strip():
+                counts[record["row"]] = counts.get(record["row"], 0) + 1
+    return counts
 
 
 def run_label(spec_folder):
@@ -166,6 +179,7 @@ def plot_sweep(params, folder, path):
 def write(arguments):
     limits, corners = read_limits()
     table = read_table(arguments.spec)
+    counts = run_counts(arguments.spec)
     verdict, commit, changed = run_label(arguments.spec)
     power = power_figures(arguments.power)
     os.makedirs(arguments.work, exist_ok=True)
@@ -200,21 +214,22 @@ def write(arguments):
     out.append("\nThe comparator's mismatch rows also run at 85 C at the slow corner.\n")
     out.append("## Performance\n")
     out.append(f"Every figure below comes from {run}, spec/table.md. {match} The worst figure over the row's "
-               "corners is given, with the run where it was found. The status is signoff's own, which says "
+               "corners is given, with the run where it was found, and Runs counts the corners, levels and samples "
+               "that gave the row a figure (spec/values.csv). The status is signoff's own, which says "
                "'on the schematic' for any run in which some block is not drawn. The source column names the "
                "blocks that were simulated from their extraction.\n")
-    out.append("| Row | Limit | Figure | Where | Source | Status |\n|---|---|---|---|---|---|")
+    out.append("| Row | Limit | Figure | Where | Runs | Source | Status |\n|---|---|---|---|---|---|---|")
     for name, spec in limits.items():
         entry = table.get(spec.get("about", ""))
         if entry is None:
-            out.append(f"| {name} | | | | | not in the run's table |")
+            out.append(f"| {name} | | | | | | not in the run's table |")
             continue
         bench = spec["figure"].split(".")[0]
         unit = f" {entry['unit']}" if entry["unit"] else ""
         figure = f"{entry['worst']}{unit}" if entry["worst"] else "none"
         stretch = " (stretch)" if spec.get("stretch") else ""
         out.append(f"| {name}{stretch} | {entry['limit']}{unit} | {figure} | {entry['where']} | "
-                   f"{SOURCES.get(bench, bench)} | {entry['status']} |")
+                   f"{counts.get(name, 0)} | {SOURCES.get(bench, bench)} | {entry['status']} |")
     out.append(f"\nThe model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads "
                f"{spectrum_sndr:.1f} dB (`make datasheet`, model parameters from `make model` at slow).\n")
     out.append("## Power by block\n")
