@@ -8,7 +8,6 @@ with its noise off, so the two means differ only by the model's own error.
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -46,10 +45,9 @@ def main(argv):
             raise params.RunError("SIGNOFF_LEVEL is unset")
         level = float(os.environ["SIGNOFF_LEVEL"])
         folder = env["SIGNOFF_DIR"]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            transistors = pool.submit(transistor_run, os.path.join(folder, "transistors"), env, level)
-            blocks = pool.submit(params.parameters, env)
-            run, (values, notes) = transistors.result(), blocks.result()
+        # one run at a time: signoff gives a command bench one core, as it gives each deck
+        run = transistor_run(os.path.join(folder, "transistors"), env, level)
+        values, notes = params.parameters(env)
         path = os.path.join(folder, "begam_params.svh")
         params.write_parameters(path, values, notes, env)
         image = model.build(path, os.path.join(folder, "model"))

@@ -12,7 +12,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -227,15 +226,14 @@ def parameters(env):
     netlist = env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {
-            "int1": pool.submit(int1_figures, os.path.join(work, "int1_step"), env),
-            "adder": pool.submit(adder_figures, os.path.join(work, "adder_step"), env),
-            "comparator": pool.submit(comparator_figures, os.path.join(work, "comparator"), env),
-            "noise": pool.submit(noise_figures, os.path.join(work, "int1_noise"), env, netlist),
-            "swing": pool.submit(swing_figures, os.path.join(work, "inverter_swing"), env, netlist),
-        }
-        runs = {name: job.result() for name, job in jobs.items()}
+    # one run at a time: signoff gives a command bench one core, as it gives each deck
+    runs = {
+        "int1": int1_figures(os.path.join(work, "int1_step"), env),
+        "adder": adder_figures(os.path.join(work, "adder_step"), env),
+        "comparator": comparator_figures(os.path.join(work, "comparator"), env),
+        "noise": noise_figures(os.path.join(work, "int1_noise"), env, netlist),
+        "swing": swing_figures(os.path.join(work, "inverter_swing"), env, netlist),
+    }
 
     b = capacitor_ratio(netlist, "begam_int1", "Xcsp", "Xcip")
     a2 = capacitor_ratio(netlist, "begam_int2", "Xcsp", "Xcip")

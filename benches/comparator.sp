@@ -49,14 +49,16 @@ destroy all
 * discharged in the evaluation before, then 171.5 ns of precharge. The operating
 * point is a different state, and starting from it moved the threshold of an early
 * version by 38 mV.
-* A threshold beyond the bracket reads as 64 mV off, which fails the row.
+* A threshold beyond the bracket reads as 64 mV off, which fails the row. Seven steps
+* leave a bracket of 1 mV, so each threshold is read to within 0.5 mV; the two steps
+* more of earlier versions cost a fifth of the CI time of 80 mismatch samples.
 let shift = 0.04*(floor(vector(6)/2) - 1)
 let polarity = 1 - 2*(vector(6) - 2*floor(vector(6)/2))
 let nominal = polarity*$vdd_v/6
 let lo = nominal - 0.064
 let hi = nominal + 0.064
 let step = 0
-while step lt 9
+while step lt 7
   let mid = (lo + hi)/2
   let vc = $vdd_v/2 + shift
   let idle = $vdd_v/2

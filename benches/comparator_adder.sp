@@ -48,7 +48,8 @@ destroy all
 * the output common mode pulled low, 2 and 3 at the adder's own, 4 and 5 pulled high.
 * Each run takes one bisection step of all six tests on the x2 level; one last run at
 * the middle of each bracket reads the adder's output at the strobe, which is the
-* threshold the loop sees.
+* threshold the loop sees. Seven steps leave a bracket of 1.6 mV on x2, about 1.4 mV
+* at the adder's output, so each threshold is read to within 0.7 mV.
 let period = 390.625e-9
 let shift = unitvec(6)
 let shift[0] = -0.11
@@ -62,7 +63,7 @@ let nominal = polarity*$vdd_v/6
 let lo = nominal/1.15 - 0.1
 let hi = nominal/1.15 + 0.1
 let step = 0
-while step lt 10
+while step lt 8
   let mid = (lo + hi)/2
   let idle = $vdd_v/2
   let k = 0
@@ -109,7 +110,7 @@ while step lt 10
   end
   setplot const
   destroy all
-  if step lt 9
+  if step lt 7
     * A is high above its threshold, B below its own
     let decided = unitvec(6)
     let decided[0] = $d0 gt $vdd_v/2

@@ -36,6 +36,10 @@ The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns
 
 At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a p2 edge: once on the schematic at the crossing of typical transistors with best-case passives (make crossings), and in three of nine runs once the core was extracted (fast at -0.5 and +0.5 FS, slow at +0.5 FS). At reltol 1e-4 each of these ran and met every row, so the modulator and idle decks set reltol 1e-4 for themselves, at about 10 to 12 CPU minutes a modulator run.
 
+The landed CI run of f9c7e65 ended with exit 1 after 52 minutes, although all three configurations gave SIGNOFF PASS. The list of analysis times at the end of .ci/run read each run.log with `grep | awk` under `set -o pipefail`, and the .noise and .dc runs inside the model's command benches print no analysis time, so grep's exit status 1 stopped the script. The list now reads the time with awk alone, which prints nothing and succeeds on such a log.
+
+The same run took 52 minutes against the 30-minute aim, for four reasons: the modulator, idle and agreement decks ran Gear at reltol 1e-4 (10 to 20 CPU minutes each); the agreement and model benches ran their block decks side by side in threads, so a command bench that signoff counts as one job took up to five cores; the comparator searched each threshold in nine bisection steps; and signoff starts the agreement runs late, since it dispatches benches in the order of the specification's rows. The modulator-level decks now run trapezoidal integration at reltol 1e-3, which gave the same means and agreement codes as Gear at 1e-4 on every one of their 13 runs, the command benches run their decks one after another, and the comparator and comparator_adder searches take seven steps.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
