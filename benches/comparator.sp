@@ -29,9 +29,14 @@ Xcmpb yn yp vrefh vrefl clk b bb vddc 0 begam_comparator
 * A few mismatch samples stopped with "timestep too small" during regeneration, near
 * a threshold, whatever the tolerances and shunts. First-order integration (maxord 1)
 * ran every one of them, at about twice the CPU time. At reltol 1e-3 the bisection
-* moved thresholds by up to 6 mV, so the deck keeps 1e-4.
+* moved thresholds by up to 6 mV. With the drawn comparators of f9c7e65, second-order
+* Gear stopped 6 of 80 samples at reltol 1e-4 and trapezoidal 2 of 80. First order at
+* reltol 2e-4 ran all 80 (`signoff sim signoff/begam.toml comparator --corner slow`) at
+* 37 s a sample against 56 s at 1e-4, every threshold within one 1 mV bisection step
+* of the 1e-4 run, the worst threshold error the same 35.5 mV and decision times within
+* 0.52 ns.
 option rshunt=1e12
-option reltol=1e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
+option reltol=2e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
 save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd)
 op
 let vddv = v(vdd)
