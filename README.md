@@ -29,24 +29,24 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int2_overshoot | 10 % | 3.6 to 6.0 % (0.001 % on the schematic) | tt, slow, fast | extracted adder as load, int2_step; the same coupling, when the bench moves x1 inside int2's integrating phase |
 | int2_cm_overshoot | 10 % | 0.018 % worst | tt, slow, fast | the same runs |
 | adder_overshoot | 10 % | 0 %, 0 %, 0.066 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
-| threshold_error | 60 mV | 35.9 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
-| decision_time | 40 ns | 7.0 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
-| comparator_energy (stretch) | 150 fJ | 190 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
-| adder_cm_error (own row) | 40 mV | 26 to 36 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
+| threshold_error | 60 mV | 35.5 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
+| decision_time | 40 ns | 6.9 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| comparator_energy (stretch) | 150 fJ | 189 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
+| adder_cm_error (own row) | 40 mV | 25 to 37 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
 | threshold_error_adder (own row) | 60 mV | 7 to 32 mV | tt, slow, fast | extracted core, comparator_adder bench |
 | threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.009 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
-| peak_sndr | 70 dB | 73.8 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
-| dynamic_range (stretch) | 80 dB | 65.8 dB, missed | slow | the same run; the estimated inverter and kT/C noise set the floor |
+| peak_sndr | 70 dB | 73.2 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
+| dynamic_range (stretch) | 80 dB | 66.8 dB, missed | slow | the same run; the estimated inverter and kT/C noise set the floor |
 | model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit f9c7e65 gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught. It took 48.5 minutes on 8 cores (291 CPU minutes), well over the 30-minute aim: each modulator run takes 10 to 12 CPU minutes at reltol 1e-4, the idle run 17, each agreement run 20 and the 80 comparator samples 85 in all, and the three agreement runs started about 27 minutes into the run.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit b2ac1d0 (`bash .ci/run` with an empty HOME) gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught, and exited 0 after 23.3 minutes on 8 cores (131 CPU minutes of ngspice analysis). The 80 comparator samples take 49 of those CPU minutes, the nine modulator runs 29 (about 3 each, trapezoidal integration at reltol 1e-3) and the three agreement runs 24. signoff dispatches benches in the order of the specification's rows, so the agreement runs start about 12 minutes in and end the spec check at 20.5 minutes; the planted faults take 2.2 minutes more.
 
-The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): the integrators' gains as leaks (3.2 % and 3.1 % a period at slow), the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 73.8 dB near -3 dBFS. Its dynamic range, a stretch row, is 65.8 dB, because the leaky loop holds small inputs in the three-level quantizer's dead zone (doc/failures.md). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
+The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): the integrators' gains as leaks (3.2 % and 3.1 % a period at slow), the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 73.2 dB near -3 dBFS. Its dynamic range, a stretch row, is 66.8 dB, because the leaky loop holds small inputs in the three-level quantizer's dead zone (doc/failures.md). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## Planted faults
 
@@ -55,8 +55,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | Fault | Slip | Caught by |
 |---|---|---|
 | int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot |
-| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (32.7 dB at slow) |
-| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | peak_sndr (59.0 dB at slow) |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (32.3 dB at slow) |
+| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | peak_sndr (59.1 dB at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
 

@@ -30,37 +30,37 @@ The comparator's mismatch rows also run at 85 C at the slow corner.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/begam.toml` (verdict PASS), spec/table.md. Its inputs match commit f9c7e65. The worst figure over the row's corners is given, with the run where it was found, and Runs counts the corners, levels and samples that gave the row a figure (spec/values.csv). The status is signoff's own, which says 'on the schematic' for any run in which some block is not drawn. The source column names the blocks that were simulated from their extraction.
+Every figure below comes from `signoff run signoff/begam.toml` (verdict PASS), spec/table.md. Its inputs match commit b2ac1d0. The worst figure over the row's corners is given, with the run where it was found, and Runs counts the corners, levels and samples that gave the row a figure (spec/values.csv). The status is signoff's own, which says 'on the schematic' for any run in which some block is not drawn. The source column names the blocks that were simulated from their extraction.
 
 | Row | Limit | Figure | Where | Runs | Source | Status |
 |---|---|---|---|---|---|---|
 | mean_error | at most 0.03 FS | 1.1102e-16 FS | tt level=-0.5 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | idle_mean | at most 0.01 FS | 0 FS | tt | 1 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
-| analog_power | at most 150 uW | 74.865 uW | tt level=-0.5 | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
+| analog_power | at most 150 uW | 74.866 uW | tt level=-0.5 | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | startup | at most 32 clocks | 1 clocks | tt | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
-| threshold_error | at most 60 mV | 35.875 mV | slow temp=85 sample 30 | 80 | extracted comparators, schematic ladder | met on the schematic |
-| decision_time | at most 40 ns | 7.0092 ns | slow temp=0 sample 32 | 80 | extracted comparators, schematic ladder | met on the schematic |
-| comparator_energy (stretch) | at most 150 fJ | 189.96 fJ | tt | 1 | extracted comparators, schematic ladder | missed on the schematic (stretch) |
+| threshold_error | at most 60 mV | 35.5 mV | slow temp=85 sample 30 | 80 | extracted comparators, schematic ladder | met on the schematic |
+| decision_time | at most 40 ns | 6.9206 ns | slow temp=0 sample 12 | 80 | extracted comparators, schematic ladder | met on the schematic |
+| comparator_energy (stretch) | at most 150 fJ | 188.54 fJ | tt | 1 | extracted comparators, schematic ladder | missed on the schematic (stretch) |
 | int1_settling | at most 0.5 % | 0.13251 % | slow | 3 | schematic int1, extracted adder as its load | met on the schematic |
 | int1_overshoot | at most 10 % | 0.0057972 % | fast | 3 | schematic int1, extracted adder as its load | met on the schematic |
 | int1_cm_overshoot | at most 10 % | 6.0948 % | tt | 3 | schematic int1, extracted adder as its load | met on the schematic |
 | int2_overshoot | at most 10 % | 5.9553 % | slow | 3 | schematic int2, extracted adder as its load | met on the schematic |
 | int2_cm_overshoot | at most 10 % | 0.017862 % | fast | 3 | schematic int2, extracted adder as its load | met on the schematic |
 | adder_overshoot | at most 10 % | 0.066411 % | fast | 3 | extracted adder and comparators, schematic int2 | met on the schematic |
-| peak_sndr | at least 70 dB | 73.78 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | met on the schematic |
-| dynamic_range (stretch) | at least 80 dB | 65.8 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | missed on the schematic (stretch) |
+| peak_sndr | at least 70 dB | 73.18 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | met on the schematic |
+| dynamic_range (stretch) | at least 80 dB | 66.79 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | missed on the schematic (stretch) |
 | model_agreement | at most 0.02 FS | 0 FS | tt level=-0.5 | 3 | model against a transistor run of the extracted core | met on the schematic |
 | decimator_bench | at most 0 | 0 | tt | 1 | RTL in Icarus | met |
 | decimator_reset | at most 0 | 0 | tt | 1 | RTL in Icarus | met |
 | decimator_setup_slack | at least 0 ns | 192.82 ns | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
 | decimator_hold_slack | at least 0 ns | 0.1315 ns | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
 | decimator_route | at most 0 | 0 | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
-| adder_cm_error | at most 40 mV | 36.27 mV | fast level=0.0 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
-| threshold_error_adder | at most 60 mV | 32.467 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
-| threshold_cm_below | at least 40 mV | 48.339 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
-| threshold_cm_above | at least 40 mV | 40.358 mV | slow | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
+| adder_cm_error | at most 40 mV | 36.774 mV | fast level=0.5 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
+| threshold_error_adder | at most 60 mV | 31.855 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
+| threshold_cm_below | at least 40 mV | 48.341 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
+| threshold_cm_above | at least 40 mV | 40.364 mV | slow | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
 
-The model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads 70.5 dB (`make datasheet`, model parameters from `make model` at slow).
+The model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads 70.3 dB (`make datasheet`, model parameters from `make model` at slow).
 
 ## Power by block
 

@@ -38,7 +38,7 @@ At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a 
 
 The landed CI run of f9c7e65 ended with exit 1 after 52 minutes, although all three configurations gave SIGNOFF PASS. The list of analysis times at the end of .ci/run read each run.log with `grep | awk` under `set -o pipefail`, and the .noise and .dc runs inside the model's command benches print no analysis time, so grep's exit status 1 stopped the script. The list now reads the time with awk alone, which prints nothing and succeeds on such a log.
 
-The same run took 52 minutes against the 30-minute aim, for four reasons: the modulator, idle and agreement decks ran Gear at reltol 1e-4 (10 to 20 CPU minutes each); the agreement and model benches ran their block decks side by side in threads, so a command bench that signoff counts as one job took up to five cores; the comparator searched each threshold in nine bisection steps; and signoff starts the agreement runs late, since it dispatches benches in the order of the specification's rows. The modulator-level decks now run trapezoidal integration at reltol 1e-3, which gave the same means and agreement codes as Gear at 1e-4 on every one of their 13 runs, the command benches run their decks one after another, and the comparator and comparator_adder searches take seven steps. CI on a clean clone of 9416934 then passed in 27.5 minutes (161 CPU minutes), with the agreement runs dispatched 15 minutes in, after the 80 comparator samples (76 CPU minutes). The comparator deck now runs at reltol 2e-4, still first order, which took 37 s a sample against 56 s and moved no threshold by more than one bisection step.
+The same run took 52 minutes against the 30-minute aim, for four reasons: the modulator, idle and agreement decks ran Gear at reltol 1e-4 (10 to 20 CPU minutes each); the agreement and model benches ran their block decks side by side in threads, so a command bench that signoff counts as one job took up to five cores; the comparator searched each threshold in nine bisection steps; and signoff starts the agreement runs late, since it dispatches benches in the order of the specification's rows. The modulator-level decks now run trapezoidal integration at reltol 1e-3, which gave the same means and agreement codes as Gear at 1e-4 on every one of their 13 runs, the command benches run their decks one after another, and the comparator and comparator_adder searches take seven steps. CI on a clean clone of 9416934 then passed in 27.5 minutes (161 CPU minutes), with the agreement runs dispatched 15 minutes in, after the 80 comparator samples (76 CPU minutes). The comparator deck now runs at reltol 2e-4, still first order, which took 37 s a sample against 56 s and moved no threshold by more than one bisection step; CI on a clean clone of b2ac1d0 passed in 23.3 minutes (131 CPU minutes).
 
 ## Clock, decoder and DAC drafts
 
