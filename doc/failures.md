@@ -34,7 +34,7 @@ The held adder output moves by 4 to 7 % of its step between the strobe and p2r, 
 
 The first modulator run took about 4.7 s of CPU a clock (reltol 1e-4, Gear, 1 ns maximum step), so the 272-clock idle run would take over 20 minutes. An 8-clock start-up run took 47 s that way and 13.5 s with reltol 1e-3, trapezoidal integration and a 10 ns maximum step, with the same common-mode readings to 0.1 mV. Trapezoidal integration then stopped the modulator at +0.5 FS (tt) and at -0.5 and 0 FS (fast) with "timestep too small", so every deck now runs Gear at reltol 1e-3 with vntol 1e-5 (signoff/begam.toml), and the long decks use a 10 ns maximum step. int1_step at slow gave 0.110 % at these settings against 0.111 % at reltol 1e-4. In CI a modulator run takes about 6.5 CPU minutes and the idle run 9.
 
-At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a p2 edge: once on the schematic at the crossing of typical transistors with best-case passives (make crossings), and in three of nine runs once the core was extracted (fast at -0.5 and +0.5 FS, slow at +0.5 FS). At reltol 1e-4 each of these ran and met every row, so the modulator and idle decks set reltol 1e-4 for themselves, at about 10 to 12 CPU minutes a modulator run.
+At reltol 1e-3 the modulator deck stopped with "timestep too small" at vcm on a p2 edge: once on the schematic at the crossing of typical transistors with best-case passives (make crossings), and in three of nine runs once the core was extracted (fast at -0.5 and +0.5 FS, slow at +0.5 FS). At reltol 1e-4 each of these ran and met every row, so the modulator and idle decks set reltol 1e-4 for themselves, at about 10 to 12 CPU minutes a modulator run. They have since moved to trapezoidal integration at reltol 1e-3 (below).
 
 The landed CI run of f9c7e65 ended with exit 1 after 52 minutes, although all three configurations gave SIGNOFF PASS. The list of analysis times at the end of .ci/run read each run.log with `grep | awk` under `set -o pipefail`, and the .noise and .dc runs inside the model's command benches print no analysis time, so grep's exit status 1 stopped the script. The list now reads the time with awk alone, which prints nothing and succeeds on such a log.
 
@@ -55,7 +55,7 @@ The same run took 52 minutes against the 30-minute aim, for four reasons: the mo
 - The NAND latch loaded the two outputs differently in its two states, which gave more than 2 mV of hysteresis. Inverter pairs now sit between the core and the latch.
 - With minimum-size latch devices the threshold error reached 54 mV in 8 samples, because the degenerated branches give little gain before the latch takes over. The latch devices are now about 1 um^2.
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
-- At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample).
+- At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample). It has since moved to reltol 2e-4, still first order (Simulation time).
 - The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
 
 ## Core layout
