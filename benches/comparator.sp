@@ -55,8 +55,9 @@ destroy all
 * point is a different state, and starting from it moved the threshold of an early
 * version by 38 mV.
 * A threshold beyond the bracket reads as 64 mV off, which fails the row. Seven steps
-* leave a bracket of 1 mV, so each threshold is read to within 0.5 mV; the two steps
-* more of earlier versions cost a fifth of the CI time of 80 mismatch samples.
+* leave a bracket of 1 mV, so each threshold is read to within 0.5 mV and the 2 mV
+* overdrive of the timed decisions below to within 0.5 mV. Nine steps took a fifth more
+* CPU time a sample.
 let shift = 0.04*(floor(vector(6)/2) - 1)
 let polarity = 1 - 2*(vector(6) - 2*floor(vector(6)/2))
 let nominal = polarity*$vdd_v/6

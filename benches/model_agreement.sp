@@ -4,12 +4,7 @@
 
 .tran 1n 106.25u 0 10n
 .control
-* Trapezoidal integration at reltol 1e-3. With Gear at reltol 1e-3 the extracted core
-* stopped three of nine modulator runs with "timestep too small" at vcm on a p2 edge, so
-* these decks ran Gear at 1e-4, at 2.6 times the CPU time. Trapezoidal at 1e-3 ran all
-* nine modulator runs, the idle run and the three agreement runs on the core of f9c7e65:
-* every mean and all 3 x 256 agreement codes equal to Gear at 1e-4, analog power within
-* 0.03 %, adder output common mode within 0.7 mV, start states within 2e-5 FS.
+* Trapezoidal integration at reltol 1e-3: the comparison that chose it is in benches/modulator.sp.
 option reltol=1e-3 method=trap
 save v(code_du) v(code_dd) v(vdd) v(ips) v(ins) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
