@@ -44,7 +44,7 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit b2ac1d0 (`bash .ci/run` with an empty HOME) gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught, and exited 0 after 23.3 minutes on 8 cores (131 CPU minutes of ngspice analysis). The 80 comparator samples take 49 of those CPU minutes, the nine modulator runs 29 (about 3 each, trapezoidal integration at reltol 1e-3) and the three agreement runs 24. signoff dispatches benches in the order of the specification's rows, so the agreement runs start about 12 minutes in and end the spec check at 20.5 minutes; the planted faults take 2.2 minutes more.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit b2ac1d0 (`bash .ci/run` with an empty HOME) gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught, and exited 0 after 23.3 minutes on 8 cores (131 CPU minutes of ngspice analysis). The 80 comparator samples take 49 of those CPU minutes, the nine modulator runs 29 (about 3 each, trapezoidal integration at reltol 1e-3) and the three agreement runs 24. signoff dispatches benches in the order of the specification's rows, so the agreement runs start about 12 minutes in and end the spec check at 20.5 minutes; the planted faults take 2.2 minutes more. CI on a clean clone of 313157c, which changes only comments and docs, gave the same figures and verdicts and exited 0 after 24.9 minutes.
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): the integrators' gains as leaks (3.2 % and 3.1 % a period at slow), the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 73.2 dB near -3 dBFS. Its dynamic range, a stretch row, is 66.8 dB, because the leaky loop holds small inputs in the three-level quantizer's dead zone (doc/failures.md). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic, and every row held (doc/crossings.md). Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
