@@ -8,6 +8,12 @@ step a 50 mV common-mode step lands on both bottom plates. Its response is the
 common mode of that clock less the one of the quiet clock before it, so the kicks
 that every clock has cancel. A response under 5 % of VDD (or 2 mV of common mode)
 reads as 100 %, so an integrator that does not move fails its rows.
+
+The clock after the step has no input, so it gives the share of the state that the
+integrator keeps over one period. The drift over two quiet clocks at zero state before
+the step is its offset, and the step's gain is corrected for both:
+    retention = (x[step + 1] - drift) / x[step]
+    gain = (x[step] - retention x[step - 1] - drift) / input
 """
 
 import os
@@ -21,6 +27,10 @@ SETTLE_NS = 170.0
 MIN_CM_STEP = 0.002
 FINAL_GUARD_NS = 2.0
 INT2_STEP_CLOCK = 5
+# u - v of each bench's step clock, in FS: int1 u = +0.5 with DD, int2 x1 = +0.5
+STEP_INPUT_FS = {"int1": 1.5, "int2": 0.5}
+# a hold read from a state under this share of VDD says nothing
+MIN_HOLD_STATE = 0.05
 BENCHES = {
     "int1": ["vdd", "p2", "dd", "outp", "outn"],
     "int2": ["vdd", "p1", "outp", "outn"],
@@ -38,10 +48,24 @@ def edges(time, phase, level, rising):
         after = instant + 1e-15
 
 
-def figures(time, vectors, phase, switch=None, step_clock=None):
+def hold_figures(finals, index, input_fs):
+    """Retention, drift and corrected gain from the final values (FS) of each clock."""
+    if index < 3 or index + 1 >= len(finals):
+        raise ValueError("the hold needs two quiet clocks and one before the step, and one after it")
+    drift = finals[index - 2] - finals[index - 3]
+    state = finals[index]
+    if abs(state) < MIN_HOLD_STATE:
+        raise ValueError("the state before the hold is too small to read a retention from")
+    retention = (finals[index + 1] - drift) / state
+    gain = (state - retention * finals[index - 1] - drift) / input_fs
+    return {"retention": retention, "gain": gain, "drift_fs": drift}
+
+
+def figures(time, vectors, phase, switch=None, step_clock=None, input_fs=None):
     """Step and common-mode figures of an integrator whose integrating phase is 'phase'.
 
     The step starts at 'switch' if given, else at the start of clock 'step_clock'.
+    With input_fs, the step's input, the hold figures are added.
     """
     vdd = float(np.median(vectors["vdd"]))
     half = vdd / 2
@@ -80,7 +104,7 @@ def figures(time, vectors, phase, switch=None, step_clock=None):
         beyond = (response - cm_step) * np.sign(cm_step)
         cm_overshoot = max(0.0, float(beyond.max())) / abs(cm_step) * 100
 
-    return {
+    result = {
         "settling_error_pct": step["settling_error_pct"],
         "overshoot_pct": step["overshoot_pct"],
         "cm_overshoot_pct": cm_overshoot,
@@ -88,14 +112,19 @@ def figures(time, vectors, phase, switch=None, step_clock=None):
         "step_fs": (after - before) / vdd,
         "cm_step_mv": cm_step * 1e3,
     }
+    if input_fs is not None:
+        finals = [value_at(time, differential, end - guard) / vdd for end in end_of]
+        result.update(hold_figures(finals, index, input_fs))
+    return result
 
 
 def bench_figures(bench, folder):
     time, vectors = read_wrdata(os.path.join(folder, f"{bench}_step.txt"), BENCHES[bench])
     if bench == "int1":
         half = float(np.median(vectors["vdd"])) / 2
-        return figures(time, vectors, "p2", switch=crossing(time, vectors["dd"], half, time[0]))
-    return figures(time, vectors, "p1", step_clock=INT2_STEP_CLOCK)
+        return figures(time, vectors, "p2", switch=crossing(time, vectors["dd"], half, time[0]),
+                       input_fs=STEP_INPUT_FS[bench])
+    return figures(time, vectors, "p1", step_clock=INT2_STEP_CLOCK, input_fs=STEP_INPUT_FS[bench])
 
 
 def main(argv):

@@ -2,10 +2,11 @@
 * The p-side input drives outp: outp gains a2 (inp - vcm) each period, so x2 = +a2 sum(x1).
 *
 * signoff sim signoff/begam.toml int2_step --corner tt|slow|fast, schematic, loaded by the adder and quantizer:
-*   corner  settling error  overshoot  cm overshoot  x2 step for x1 = 0.5 FS
-*   tt      0.002 %         0.002 %    0.010 %       0.241 FS (a2 = 0.48)
-*   slow    0.011 %         0.001 %    0.007 %       0.241 FS
-*   fast    0.013 %         0.013 %    0.018 %       0.239 FS
+*   corner  settling error  overshoot  cm overshoot  retention  gain (a2)
+*   tt      0.0010 %        4.8 %      0.0020 %      0.9894     0.4748
+*   slow    0.0134 %        6.6 %      0.0006 %      0.9890     0.4775
+*   fast    0.0075 %        4.2 %      0.0128 %      0.9873     0.4693
+* The overshoot is x1's track in the drawn adder coupling onto x2 when the bench moves x1.
 * Inverter at its trip point: 8.8 uA at tt, 4.6 uA at slow, 15.7 uA at fast.
 .subckt begam_int2 inp inn outp outn vcm p1 p1b p2 p2b p2d p2db vdd vss
 
@@ -26,8 +27,8 @@ Xxvpn  xp   p2d  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xxvpp  xp   p2db vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 * p side: auto-zeroed inverter
-* Cc = 2 Cu, about ten times the inverter's gate
-Xccp   xp gp cap_cmim w=7.9u l=15.8u
+* Cc = 4 Cu, as in int1: less of the gain lost to the gate than at 2 Cu
+Xccp   xp gp cap_cmim w=7.9u l=31.6u
 Xazpn  gp p2  outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xazpp  gp p2b outp vdd sg13_lv_pmos w=1u l=0.3u ng=1
 * half of int1's inverter
@@ -36,19 +37,20 @@ Xinvpp outp gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * p side: integrating cap
 * CI2 = 4 Cu, its output plate floats in p2 and keeps x2
-* It stays on the output until p2 rises, so x2 holds while the adder's x2 switches open on the p1 edge.
+* Switched on p2d, with the xp reset, so CI never meets the output while xp is held at VCM.
+* It stays on the output until p2d rises, so x2 holds while the adder's x2 switches open on the p1 edge.
 Xcip   xp cip cap_cmim w=7.9u l=31.6u
-Xcopn  cip p2b outp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-Xcopp  cip p2  outp vdd sg13_lv_pmos w=3u l=0.3u ng=1
+Xcopn  cip p2db outp vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+Xcopp  cip p2d  outp vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * p side: common-mode caps
-* Cm = 1 Cu to each output: the common mode falls by 4/6 a clock
-Xcmop  xp mop cap_cmim w=7.9u l=7.9u
+* Cm = 0.5 Cu to each output: the common mode falls by 4/5 a clock, and xp resets less charge
+Xcmop  xp mop cap_cmim w=7.9u l=3.95u
 Xmovpn mop p2  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmovpp mop p2b vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 Xmoopn mop p1  outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmoopp mop p1b outp vdd sg13_lv_pmos w=1u l=0.3u ng=1
-Xcmxp  xp mxp cap_cmim w=7.9u l=7.9u
+Xcmxp  xp mxp cap_cmim w=7.9u l=3.95u
 Xmxvpn mxp p2  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmxvpp mxp p2b vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 Xmxopn mxp p1  outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1
@@ -68,7 +70,7 @@ Xxvnn  xn   p2d  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xxvnp  xn   p2db vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 * n side: auto-zeroed inverter
-Xccn   xn gn cap_cmim w=7.9u l=15.8u
+Xccn   xn gn cap_cmim w=7.9u l=31.6u
 Xaznn  gn p2  outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xaznp  gn p2b outn vdd sg13_lv_pmos w=1u l=0.3u ng=1
 Xinvnn outn gn vss vss sg13_lv_nmos w=0.7u l=1u ng=1
@@ -76,16 +78,16 @@ Xinvnp outn gn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * n side: integrating cap
 Xcin   xn cin cap_cmim w=7.9u l=31.6u
-Xconn  cin p2b outn vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-Xconp  cin p2  outn vdd sg13_lv_pmos w=3u l=0.3u ng=1
+Xconn  cin p2db outn vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+Xconp  cin p2d  outn vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * n side: common-mode caps
-Xcmon  xn mon cap_cmim w=7.9u l=7.9u
+Xcmon  xn mon cap_cmim w=7.9u l=3.95u
 Xmovnn mon p2  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmovnp mon p2b vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 Xmoonn mon p1  outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmoonp mon p1b outn vdd sg13_lv_pmos w=1u l=0.3u ng=1
-Xcmxn  xn mxn cap_cmim w=7.9u l=7.9u
+Xcmxn  xn mxn cap_cmim w=7.9u l=3.95u
 Xmxvnn mxn p2  vcm  vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 Xmxvnp mxn p2b vcm  vdd sg13_lv_pmos w=1u l=0.3u ng=1
 Xmxonn mxn p1  outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1

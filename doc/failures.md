@@ -20,7 +20,26 @@ With every phase low, the integrators' plates and gates are held only by off swi
 
 ## Outputs released on the edge where the next stage samples
 
-int2 opened its integrating capacitor on the p1 edge on which the adder's x2 switches open, so x2 jumped by about 0.2 V while the adder still looked at it (about 1 % of the sum). int1 did the same on the p2 edge, where int2 and the adder sample x1. Each integrator now keeps its integrating capacitor on the output until its own auto-zero phase begins (int1 until p1 rises, int2 until p2 rises).
+int2 opened its integrating capacitor on the p1 edge on which the adder's x2 switches open, so x2 jumped by about 0.2 V while the adder still looked at it (about 1 % of the sum). int1 did the same on the p2 edge, where int2 and the adder sample x1. Each integrator now keeps its integrating capacitor on the output until its own auto-zero phase begins (int1 until p1d rises, int2 until p2d rises; see Integrators lost state at the reset).
+
+## Integrators lost state at the reset
+
+With no input and the DAC at DN, int1 kept 0.963 of its state a period and int2 0.939 at slow (`signoff sim signoff/begam.toml int1_step --corner slow`, and int2_step, read from the two hold clocks after each step). The model had taken its leaks as gain ratios (3.2 % and 3.1 %) and so showed 73.2 dB where these holds give about 70 dB. Two causes were found. Each integrating capacitor rejoined its output on the undelayed phase (p1 for int1, p2 for int2), 1.5 ns before the xp reset opened on the delayed one, so CI shared its charge with the output while xp was still held at VCM. And at every reset each capacitor on xp gives up its virtual-ground charge, which costs about (CS + 2 Cm + Cc in series with the gate) / (CI Ae) a period, where Ae is the inverter's gain through Cc.
+
+Each integrator's bench now prints its retention and its step gain corrected for it, and the rows int1_retention and int2_retention hold them at 0.98 or more at every corner, with 0.99 as a stretch. Attempts at slow, retention of int1 and int2 (each run `signoff sim signoff/begam.toml int1_step --corner slow` and int2_step on a patched copy):
+
+| Attempt | int1 | int2 |
+|---|---|---|
+| landed cells | 0.963 | 0.939 |
+| 1. CI output switch on p1d and p2d | 0.978 | 0.978 |
+| 2. and Cm halved (1.5 Cu and 0.5 Cu) | 0.983 | 0.986 |
+| 2b. and Cc doubled instead (8 Cu and 4 Cu) | 0.982 | 0.983 |
+| 2c. inverters at L = 2u, W doubled | 0.972 | 0.968 |
+| 3. CI switch on the delayed phase, Cm halved and Cc doubled (kept) | 0.986 | 0.989 |
+| 3b. and int1's Cm at 1 Cu | 0.988 | 0.989 |
+| 3c. and Cc at 12 Cu and 6 Cu | 0.987 | 0.990 |
+
+Attempt 3 gives 0.986, 0.986 and 0.983 (int1) and 0.989, 0.989 and 0.987 (int2) at tt, slow and fast, so the 0.98 rows are met and the 0.99 stretch rows are missed. The remaining loss is mostly CS itself: with about 34 dB through Cc, CS1/(CI1 Ae) alone is about 1 %. More gain needs a cascode or a second stage, which is an architecture change. Smaller Cm weakens the common-mode loop (16/19 a clock in int1, 4/5 in int2), and the start-up row still reads 1 clock at every corner.
 
 ## Common mode started far from VCM
 
@@ -77,8 +96,8 @@ The same run took 52 minutes against the 30-minute aim, for four reasons: the mo
 - The agreement deck includes benches/modulator_bench.spice, whose own includes are relative to the project root, and ngspice looked for them in the run folder. The run folders now get a start-up file that adds the project root to ngspice's source path.
 - The ladder's noise deck printed no spot density, because after `noise` the current plot is the integrated one (noise2). The deck selects noise1 before it reads onoise_spectrum.
 - model_sndr first failed at -80 dBFS. The tone is far inside the quantizer's dead zone there, the loop idles at DN and the record holds no signal at all, so the SNDR code refuses it. The sweep starts at -60 dBFS, and the dynamic range comes from the points at -60 to -40 dBFS.
-- The planted fault with int2's integrating capacitors halved was not caught at first: the model still gave 74.1 dB at slow. Doubling a2 moves the linear NTF's poles, but the three-level quantizer's effective gain follows, and the model then had no limit on the integrator outputs, so x2 reached 1.2 FS where int2 would clip. The model now limits x1 and x2 where their inverters' gain falls to half its peak (a DC sweep of each inverter on the netlist under test, 0.58 and 0.59 FS at slow). The healthy loop stays at 73.8 dB, because x1 and x2 peak at 0.47 and 0.27 FS, and the fault now reads 59.0 dB (`signoff sim signoff/begam.toml model_sndr --corner slow` on a patched copy). A second model fault halves int1's integrating capacitors (65.4 dB at slow before the limits, 32.7 dB with them in the CI run of f9c7e65).
+- The planted fault with int2's integrating capacitors halved was not caught at first: the model still gave 74.1 dB at slow. Doubling a2 moves the linear NTF's poles, but the three-level quantizer's effective gain follows, and the model then had no limit on the integrator outputs, so x2 reached 1.2 FS where int2 would clip. The model now limits x1 and x2 where their inverters' gain falls to half its peak (a DC sweep of each inverter on the netlist under test, 0.58 and 0.59 FS at slow). The healthy loop stays inside the limits, because x1 and x2 peak at 0.47 and 0.27 FS, and the fault now reads 59.0 dB (`signoff sim signoff/begam.toml model_sndr --corner slow` on a patched copy). A second model fault halves int1's integrating capacitors (65.4 dB at slow before the limits, 32.7 dB with them in the CI run of f9c7e65).
 - The stock flow stopped in OpenSTA with STA-0171 on the `signed` output port that Yosys's own Verilog reader writes into the netlist. The flow reads the RTL with slang (SYNTH_HDL_FRONTEND = slang).
 - `set_timing_derate -early 0.95 -late 1.05` is refused (STA-0110), so the timing script gives the two derates in two commands. In a fresh OpenROAD session without the platform's setRC.tcl, estimated wires had no capacitance (EST-0018), so the fallback for a missing SPEF sources it first.
 - In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit known, which added false unknown codes in the decimator testbench. The testbench finds unknowns with a reduction XOR compared against X.
-- The dynamic range (a stretch row) reads 65.8 dB at slow against 80 dB. The integrators leak 3.2 % (int1) and 3.1 % (int2) a period, because the inverter gives only about 33 dB through its offset capacitor, and a leaky loop with a three-level quantizer holds small inputs inside the dead zone: at -60 dBFS the model gives 8.9 dB. With the leaks set to zero and all else as measured, the same sweep gives 76.3 dB of dynamic range and 77.3 dB peak (a model run on the slow parameters, outside CI). Raising the inverter's gain is left for a later change of int1 and int2.
+- The dynamic range (a stretch row) read 66.8 dB at slow against 80 dB in the CI run of b2ac1d0. The integrators leak 3.2 % (int1) and 3.1 % (int2) a period, because the inverter gives only about 33 dB through its offset capacitor, and a leaky loop with a three-level quantizer holds small inputs inside the dead zone: at -60 dBFS the model gives 8.9 dB. With the leaks set to zero and all else as measured, the same sweep gives 76.3 dB of dynamic range and 77.3 dB peak (a model run on the slow parameters, outside CI). With the integrators that keep 0.986 and 0.989 of their state (Integrators lost state at the reset) and the model's leaks taken from their holds, it reads 74.2 dB and the peak 76.4 dB (`signoff sim signoff/begam.toml model_sndr --corner slow`).
