@@ -5,18 +5,19 @@ Vddd vddd 0 {vddd}
 Xphases p1 p1d p2 p2d p2r vddd 0 bench_phases
 Xdut p1 p1d p2 p2d p2r p1t p1b p1dt p1db p2t p2b p2dt p2db p2rt p2rb clkc vddd 0 begam_clocks
 
-* switch gates in the modulator, about 1 fF per um of gate
-Clp1t p1t 0 40f
-Clp1b p1b 0 40f
-Clp1dt p1dt 0 10f
-Clp1db p1db 0 10f
-Clp2t p2t 0 40f
-Clp2b p2b 0 40f
-Clp2dt p2dt 0 10f
-Clp2db p2db 0 10f
-Clp2rt p2rt 0 10f
-Clp2rb p2rb 0 10f
-Clclkc clkc 0 10f
+* switch gates in the modulator, 4.25 fF per um of gate at L = 0.3 um, counted from the cells
+* p2dt also drives three nand3 inputs of the decoder, about 3 fF each.
+Clp1t p1t 0 81f
+Clp1b p1b 0 162f
+Clp1dt p1dt 0 85f
+Clp1db p1db 0 94f
+Clp2t p2t 0 55f
+Clp2b p2b 0 111f
+Clp2dt p2dt 0 47f
+Clp2db p2db 0 38f
+Clp2rt p2rt 0 39f
+Clp2rb p2rb 0 53f
+Clclkc clkc 0 15f
 
 .tran 0.02n 800n
 .control

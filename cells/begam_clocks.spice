@@ -1,18 +1,20 @@
 * begam_clocks: local true and complement phases, comparator clock
 *
-* signoff sim signoff/begam.toml clocks, outputs loaded with 40 fF (p1, p2) and 10 fF:
+* signoff sim signoff/begam.toml clocks, outputs loaded with their switch gates (4.25 fF/um, 38 to 162 fF):
 *   corner   true delay (ns)   complement delay (ns)   clkc delay (ns)   worst skew (ns)   worst edge (ns)
-*   slow     0.088 - 0.120     0.075 - 0.117           0.060             0.013             0.172
-*   tt       0.066 - 0.090     0.057 - 0.088           0.044             0.009             0.133
-*   fast     0.048 - 0.065     0.042 - 0.063           0.031             0.007             0.098
+*   slow     0.118 - 0.169     0.164 - 0.404           0.072             0.243             0.744
+*   tt       0.089 - 0.126     0.122 - 0.300           0.054             0.179             0.567
+*   fast     0.063 - 0.089     0.091 - 0.211           0.038             0.123             0.409
 * Delays are 50% to 50% from the input phase, skew is between pNt and pNb, edges are 10-90%.
 * Every pNt follows pN (polarity 1), every pNb and clkc are inverted (-1) at all three corners.
+* The complements lag by up to 0.24 ns at slow, well inside the 1.5 ns between each phase and its
+* delayed copy.
 .subckt begam_clocks p1 p1d p2 p2d p2r
 + p1t p1b p1dt p1db p2t p2b p2dt p2db p2rt p2rb clkc vddd vss
 
 * The true output goes through two stages and the complement through one smaller one, sized
-* so that both land together. The p1 and p2 pairs drive about 40 um of switch gate, the
-* others about 10 um.
+* so that both land together at the drafted loads. Counted from the cells, p1b and p2b drive
+* 38 and 26 um of switch gate at L = 0.3 um, the other outputs 9 to 22 um.
 
 * p1
 Xp1n   p1n  p1   vddd vss sg13g2_inv_2
