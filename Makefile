@@ -5,44 +5,54 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
+.PHONY: test typ corners idle startup comparator mc int1-mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
+
+# the simulated core is the drawn one, so every transistor run needs its extraction
+EXTRACTED := build/extracted/begam_adder.spice build/extracted/begam_comparator.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-typ:
+typ: $(EXTRACTED)
 	$(SIM) modulator --corner tt --out build/typ
 
-corners:
+corners: $(EXTRACTED)
 	for corner in tt slow fast; do $(SIM) modulator --corner $$corner --out build/corners-$$corner || exit 1; done
 
-idle:
+idle: $(EXTRACTED)
 	$(SIM) idle --corner tt --out build/idle
 
-startup:
+startup: $(EXTRACTED)
 	for corner in tt slow fast; do $(SIM) startup --corner $$corner --out build/startup-$$corner || exit 1; done
 
-comparator:
+comparator: $(EXTRACTED)
 	$(SIM) comparator --corner slow --out build/comparator
 	for corner in tt slow fast; do $(SIM) comparator_adder --corner $$corner --out build/comparator_adder-$$corner || exit 1; done
 
 # 40 fixed-seed mismatch samples of both comparators and the ladder, slow, 1.14 V, 0 and 85 C
-mc:
+mc: $(EXTRACTED)
 	$(SIM) comparator --corner slow --samples 40 --at temp=0,85 -j 8 --out build/mc
 
-steps:
+steps: $(EXTRACTED)
 	for bench in int1_step int2_step adder_step; do \
 	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner --out build/$$bench-$$corner || exit 1; done; \
 	done
 
-blocks:
+blocks: $(EXTRACTED)
 	for bench in clocks dac; do $(SIM) $$bench --corner slow --out build/$$bench || exit 1; done
+
+# int1's residual offset (drift_fs) over 40 fixed-seed mismatch samples at slow, outside CI
+int1-mc: $(EXTRACTED)
+	$(SIM) int1_step --corner slow --samples 40 -j 8 --out build/int1-mc
 
 # each block's shortest bench once at the five crossings, outside CI; writes doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py
 
 # the core: draw, then match and extract each block (Magic leaves rhigh without nSD and EXTBlock)
+$(EXTRACTED) &:
+	$(MAKE) layout
+
 layout: layout-draw
 	signoff extract signoff/begam_adder.toml begam_adder
 	signoff extract signoff/begam_comparator.toml begam_comparator
@@ -68,24 +78,27 @@ decim:
 # the model's parameter file of one corner, from block runs on the netlist under test
 CORNER ?= slow
 PARAMS := build/model/$(CORNER)/begam_params.svh
-model:
+model: $(EXTRACTED)
 	$(SIM) model_params --corner $(CORNER) --out build/model-run-$(CORNER)
 	mkdir -p build/model/$(CORNER)
 	cp build/model-run-$(CORNER)/spec/model_params/$(CORNER)/begam_params.svh $(PARAMS)
 
 # a coherent 2.5 kHz tone through the model, SNDR from a Hann-windowed FFT
-sndr: model
+$(PARAMS):
+	$(MAKE) model CORNER=$(CORNER)
+
+sndr: $(PARAMS)
 	$(PYTHON) -m begam.model $(PARAMS) --levels=-20,-6,-3
 
 # the error budget at slow, written to doc/budget.md
-budget:
+budget: $(EXTRACTED)
 	$(SIM) budget --corner slow --out build/budget
 	cp build/budget/spec/budget/slow/budget.md doc/budget.md
 
 # doc/datasheet.md from the last signoff run in build/signoff/begam, a power run and the model at slow
 # (needs matplotlib and the drawn core from make layout)
-datasheet:
-	test -f build/signoff/begam/spec/table.md
+datasheet: $(EXTRACTED)
+	@test -f build/signoff/begam/spec/table.md || { echo "make datasheet reads the last run of signoff/begam.toml: run 'signoff run signoff/begam.toml' first"; exit 1; }
 	$(SIM) power --corner tt --out build/power
 	$(MAKE) model CORNER=slow
 	$(PYTHON_EXE) scripts/layout_png.py doc/begam_core.png build/layout/begam_adder.gds \
