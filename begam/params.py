@@ -1,10 +1,12 @@
 """Model parameters of one corner, from short block runs on the netlist under test.
 
 Run as a command (python3 -m begam.params OUT_FILE) inside a signoff command bench:
-it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs int1_step, adder_step, the
-comparator bench, the int1 noise deck and an inverter sweep in $SIGNOFF_DIR, and writes the
-SystemVerilog parameter file that model/begam_modulator.sv includes. The integrator
-output limits come from a DC sweep of int1's and int2's inverters.
+it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs int1_step, int2_step, adder_step,
+the comparator bench, the int1 noise deck and an inverter sweep in $SIGNOFF_DIR, and writes
+the SystemVerilog parameter file that model/begam_modulator.sv includes. Each integrator's
+leak is the share of its state lost over a hold period of its own bench, and its gain is
+its step corrected for the share kept. The output limits come from a DC sweep of int1's
+and int2's inverters.
 """
 
 import math
@@ -16,18 +18,15 @@ import sys
 import numpy as np
 
 from begam import steps
-from begam.waveform import read_wrdata, value_at
 
 OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
 
-# u - v of int1_step's step clock (u = +0.5 FS, DD), set in benches/int1_step.sp
-INT1_STEP_FS = 1.5
+# block runs with a deck of their own, in this order
+DECKS = ["int1_step", "int2_step", "adder_step", "comparator"]
 # offset storage samples the inverter's noise in p1 and again in p2
 AUTOZERO_NOISE_FACTOR = 2.0
-# int1_step holds u = 0 and DN in clocks 0 to 3; clocks 2 and 3 give the drift
-OFFSET_CLOCKS = (2, 3)
 # an integrator output is taken as limited where its inverter's gain falls to half its peak
 SWING_GAIN_SHARE = 0.5
 
@@ -133,36 +132,29 @@ def printed(text, name):
     return value
 
 
-def int1_figures(folder, env):
-    deck = write_deck(folder, "int1_step", deck_body("benches/int1_step.sp"), env)
-    run_ngspice(folder, deck)
-    figures = steps.bench_figures("int1", folder)
-    time, vectors = read_wrdata(os.path.join(folder, "int1_step.txt"), steps.BENCHES["int1"])
-    vdd = float(np.median(vectors["vdd"]))
-    ends = steps.edges(time, vectors["p2"], vdd / 2, False)
-    differential = (vectors["outp"] - vectors["outn"]) / vdd
-    guard = steps.FINAL_GUARD_NS * 1e-9
-    first, second = (value_at(time, differential, ends[k] - guard) for k in OFFSET_CLOCKS)
-    return {"b_eff": abs(figures["step_fs"]) / INT1_STEP_FS, "int1_drift_fs": second - first}
+def read_log(folder):
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            return handle.read()
+    except OSError:
+        raise RunError(f"no run.log in {folder}") from None
 
 
-def adder_figures(folder, env):
-    deck = write_deck(folder, "adder_step", deck_body("benches/adder_step.sp"), env)
-    text = run_ngspice(folder, deck)
-    names = ["gain_u", "gain_x1", "gain_x2", "int2_gain", "offset_mv", "strobe_error_pct"]
+def adder_figures(folder):
+    text = read_log(folder)
+    names = ["gain_u", "gain_x1", "gain_x2", "offset_mv", "strobe_error_pct"]
     return {name: printed(text, name) for name in names}
 
 
-def comparator_figures(folder, env):
-    deck = write_deck(folder, "comparator", deck_body("benches/comparator.sp"), env)
-    text = run_ngspice(folder, deck)
+def comparator_figures(folder):
+    text = read_log(folder)
     return {name: printed(text, name) for name in ["threshold_high_mv", "threshold_low_mv"]}
 
 
-def noise_figures(folder, env, netlist):
+def noise_fills(netlist):
     int1 = subckt_lines(netlist, "begam_int1")
     int2 = subckt_lines(netlist, "begam_int2")
-    fills = {
+    return {
         "NMOS": device_parameters(int1, "Xinvpn", "sg13_lv_nmos"),
         "PMOS": device_parameters(int1, "Xinvpp", "sg13_lv_pmos"),
         "CS": "cap_cmim " + device_parameters(int1, "Xcsp", "cap_cmim"),
@@ -170,7 +162,10 @@ def noise_figures(folder, env, netlist):
         "CC": "cap_cmim " + device_parameters(int1, "Xccp", "cap_cmim"),
         "CLOAD": "cap_cmim " + device_parameters(int2, "Xcsp", "cap_cmim"),
     }
-    text = run_ngspice(folder, template_deck(folder, "int1_noise", fills, env))
+
+
+def noise_figures(folder):
+    text = read_log(folder)
     return {"cs_ff": printed(text, "cs_ff"), "out_noise_v2": printed(text, "out_noise_v2")}
 
 
@@ -194,17 +189,22 @@ def output_limit(vin, vout, vcm, vdd, share=SWING_GAIN_SHARE):
     return 2 * swing / vdd
 
 
-def swing_figures(folder, env, netlist):
+def swing_fills(netlist):
     int1 = subckt_lines(netlist, "begam_int1")
     int2 = subckt_lines(netlist, "begam_int2")
-    fills = {
+    return {
         "NMOS1": device_parameters(int1, "Xinvpn", "sg13_lv_nmos"),
         "PMOS1": device_parameters(int1, "Xinvpp", "sg13_lv_pmos"),
         "NMOS2": device_parameters(int2, "Xinvpn", "sg13_lv_nmos"),
         "PMOS2": device_parameters(int2, "Xinvpp", "sg13_lv_pmos"),
     }
-    run_ngspice(folder, template_deck(folder, "inverter_swing", fills, env))
-    table = np.loadtxt(os.path.join(folder, "inverter_swing.txt"))
+
+
+def swing_figures(folder):
+    try:
+        table = np.loadtxt(os.path.join(folder, "inverter_swing.txt"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"the inverter sweep: {error}") from None
     if table.ndim != 2 or table.shape[1] != 6 or table.shape[0] < 100:
         raise RunError("the inverter sweep wrote no table")
     vin, vdd = table[:, 0], float(np.median(table[:, 5]))
@@ -221,39 +221,54 @@ def capacitor_ratio(netlist, cell, sampling, integrating):
     return areas[0] / areas[1]
 
 
-def parameters(env):
-    work = env["SIGNOFF_DIR"]
-    netlist = env["SIGNOFF_NETLIST"]
-    vdd = float(env["SIGNOFF_VDD"])
-    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
-    # one run at a time: signoff gives a command bench one core, as it gives each deck
-    runs = {
-        "int1": int1_figures(os.path.join(work, "int1_step"), env),
-        "adder": adder_figures(os.path.join(work, "adder_step"), env),
-        "comparator": comparator_figures(os.path.join(work, "comparator"), env),
-        "noise": noise_figures(os.path.join(work, "int1_noise"), env, netlist),
-        "swing": swing_figures(os.path.join(work, "inverter_swing"), env, netlist),
+def run_blocks(env):
+    """The block runs, one at a time: signoff gives a command bench one core, as it gives each deck."""
+    work, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_NETLIST"]
+    for name in DECKS:
+        folder = os.path.join(work, name)
+        run_ngspice(folder, write_deck(folder, name, deck_body(f"benches/{name}.sp"), env))
+    for name, fills in (("int1_noise", noise_fills(netlist)), ("inverter_swing", swing_fills(netlist))):
+        folder = os.path.join(work, name)
+        run_ngspice(folder, template_deck(folder, name, fills, env))
+
+
+def read_blocks(work):
+    def bench(name):
+        try:
+            return steps.bench_figures(name, os.path.join(work, f"{name}_step"))
+        except (OSError, ValueError) as error:
+            raise RunError(f"{name}_step: {error}") from None
+
+    return {
+        "int1": bench("int1"),
+        "int2": bench("int2"),
+        "adder": adder_figures(os.path.join(work, "adder_step")),
+        "comparator": comparator_figures(os.path.join(work, "comparator")),
+        "noise": noise_figures(os.path.join(work, "int1_noise")),
+        "swing": swing_figures(os.path.join(work, "inverter_swing")),
     }
 
+
+def derive(runs, netlist, vdd, kelvin):
+    """Model parameters (FS) from the block figures of one corner."""
     b = capacitor_ratio(netlist, "begam_int1", "Xcsp", "Xcip")
-    a2 = capacitor_ratio(netlist, "begam_int2", "Xcsp", "Xcip")
-    int1, adder, comparator, noise = runs["int1"], runs["adder"], runs["comparator"], runs["noise"]
+    int1, int2, adder, comparator, noise = (runs[name] for name in ("int1", "int2", "adder", "comparator", "noise"))
     strobe = adder["strobe_error_pct"] / 100
 
     # kT/C of both sides and both phases, and the inverter's sampled noise, input-referred
     ktc = 8 * BOLTZMANN * kelvin / (noise["cs_ff"] * 1e-15)
     inverter = 2 * AUTOZERO_NOISE_FACTOR * noise["out_noise_v2"] / b ** 2
     values = {
-        "B": b,
-        "A2": a2,
-        "LEAK1": int1["b_eff"] / b,
-        "LEAK2": adder["int2_gain"] / a2,
+        "B": int1["gain"],
+        "A2": int2["gain"],
+        "LEAK1": int1["retention"],
+        "LEAK2": int2["retention"],
         "GAIN_U": adder["gain_u"] / (1 - strobe),
         "GAIN_X1": adder["gain_x1"] / (1 - strobe),
         "GAIN_X2": adder["gain_x2"] / (1 - strobe),
         "STROBE": strobe,
         "ADDER_OFF": adder["offset_mv"] * 1e-3 / vdd,
-        "INT1_OFF": int1["int1_drift_fs"] / int1["b_eff"],
+        "INT1_OFF": int1["drift_fs"] / int1["gain"],
         "TH_HIGH": comparator["threshold_high_mv"] * 1e-3 / vdd,
         "TH_LOW": comparator["threshold_low_mv"] * 1e-3 / vdd,
         "NOISE_RMS": math.sqrt(ktc + inverter) / vdd,
@@ -266,6 +281,14 @@ def parameters(env):
         "CS1_FF": noise["cs_ff"],
     }
     return values, notes
+
+
+def parameters(env, run=True):
+    """Run the blocks (unless run is False) and derive the parameters from what they wrote."""
+    if run:
+        run_blocks(env)
+    runs = read_blocks(env["SIGNOFF_DIR"])
+    return derive(runs, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]) + 273.15)
 
 
 def write_parameters(path, values, notes, env):

@@ -22,8 +22,8 @@ module begam_modulator (
     // plan's ideal loop
     localparam real B         = 0.5;      // CS1/CI1
     localparam real A2        = 0.5;      // CS2/CI2
-    localparam real LEAK1     = 1.0;      // x1 kept each period
-    localparam real LEAK2     = 1.0;
+    localparam real LEAK1     = 1.0;      // share of x1 kept over a period
+    localparam real LEAK2     = 1.0;      // share of x2 kept over a period
     localparam real GAIN_U    = 1.0 / 3;  // g f0
     localparam real GAIN_X1   = 2.0 / 3;  // g f1
     localparam real GAIN_X2   = 4.0 / 3;  // g f2
@@ -84,7 +84,7 @@ module begam_modulator (
             un = un + NOISE_RMS * gauss();
 
         // int2 integrates x1 of the last period
-        x2_state = limit(LEAK2 * (x2_state + A2 * x1_state), X2_LIMIT);
+        x2_state = limit(LEAK2 * x2_state + A2 * x1_state, X2_LIMIT);
 
         // adder, read at the strobe
         sum = (1.0 - STROBE) * (GAIN_U * u_half + GAIN_X1 * x1_state + GAIN_X2 * x2_state) + ADDER_OFF;
@@ -98,7 +98,7 @@ module begam_modulator (
             v = 0.0;
 
         // int1 integrates u less the DAC level
-        x1_state = limit(LEAK1 * (x1_state + B * (un - v)), X1_LIMIT);
+        x1_state = limit(LEAK1 * x1_state + B * (un - v), X1_LIMIT);
         u_half = u;
 
         code_du <= (v > 0.5);
