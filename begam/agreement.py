@@ -17,14 +17,14 @@ WARMUP = 16
 WINDOW = 256
 
 
-def transistor_run(folder, env, level):
-    body = params.deck_body("benches/model_agreement.sp")
-    body, count = re.subn(r"^\.param level=\S+$", f".param level={level:.9g}", body, flags=re.M)
-    if count != 1:
-        raise params.RunError("the agreement deck has no '.param level' line")
-    deck = params.write_deck(folder, "model_agreement", body, env)
-    text = params.run_ngspice(folder, deck)
-    clocks = [(int(k), int(code)) for k, code in re.findall(r"^clock (\d+) code (-?\d+)\s*$", text, re.M)]
+def parse_transistor_log(text):
+    """Codes of clocks 16 to 271, the input and the start states that the agreement deck echoed."""
+    clocks = []
+    for line in re.findall(r"^clock\b.*$", text, re.M):
+        match = re.fullmatch(r"clock (\d+) code (-?\d+)\s*", line)
+        if not match:
+            raise params.RunError(f"unparsed clock line in the transistor run: {line!r}")
+        clocks.append((int(match.group(1)), int(match.group(2))))
     if [k for k, _ in clocks] != list(range(WARMUP, WARMUP + WINDOW)):
         raise params.RunError(f"the transistor run gave {len(clocks)} codes, not clocks {WARMUP} to {WARMUP + WINDOW - 1}")
     codes = np.array([code for _, code in clocks])
@@ -35,6 +35,34 @@ def transistor_run(folder, env, level):
         "input_fs": params.printed(text, "input_fs"),
         "x1": params.printed(text, "x1_start_fs"),
         "x2": params.printed(text, "x2_start_fs"),
+    }
+
+
+def transistor_run(folder, env, level):
+    body = params.deck_body("benches/model_agreement.sp")
+    body, count = re.subn(r"^\.param level=\S+$", f".param level={level:.9g}", body, flags=re.M)
+    if count != 1:
+        raise params.RunError("the agreement deck has no '.param level' line")
+    deck = params.write_deck(folder, "model_agreement", body, env)
+    return parse_transistor_log(params.run_ngspice(folder, deck))
+
+
+def figures(transistor_codes, model_codes):
+    transistor_codes = np.asarray(transistor_codes)
+    model_codes = np.asarray(model_codes)
+    for name, codes in (("transistor", transistor_codes), ("model", model_codes)):
+        if codes.shape != (WINDOW,):
+            raise params.RunError(f"{codes.size} {name} codes, not {WINDOW}")
+        if not np.all(np.isin(codes, (-1, 0, 1))):
+            raise params.RunError(f"a {name} code is not -1, 0 or 1")
+
+    transistor_mean = float(transistor_codes.mean())
+    model_mean = float(model_codes.mean())
+    return {
+        "transistor_mean_fs": transistor_mean,
+        "model_mean_fs": model_mean,
+        "same_codes": int(np.sum(model_codes == transistor_codes)),
+        "mean_difference_fs": abs(model_mean - transistor_mean),
     }
 
 
@@ -53,19 +81,17 @@ def main(argv):
         image = model.build(path, os.path.join(folder, "model"))
         codes, _ = model.run(image, os.path.join(folder, "model"), "agreement", level=run["input_fs"],
                              clocks=WINDOW, warmup=0, noise=False, start=(run["x1"], run["x2"]))
+        row = figures(run["codes"], codes)
     except (params.RunError, model.ModelError, ValueError, OSError) as error:
         print(f"model_agreement failed: {error}", file=sys.stderr)
         return 1
 
-    transistor_mean = float(run["codes"].mean())
-    model_mean = float(codes.mean())
-    same = int(np.sum(codes == run["codes"]))
     print(f"x1_start_fs = {run['x1']:.5f}")
     print(f"x2_start_fs = {run['x2']:.5f}")
-    print(f"transistor_mean_fs = {transistor_mean:.5f}")
-    print(f"model_mean_fs = {model_mean:.5f}")
-    print(f"same_codes = {same}")
-    print(f"mean_difference_fs = {abs(model_mean - transistor_mean):.5f}")
+    print(f"transistor_mean_fs = {row['transistor_mean_fs']:.5f}")
+    print(f"model_mean_fs = {row['model_mean_fs']:.5f}")
+    print(f"same_codes = {row['same_codes']}")
+    print(f"mean_difference_fs = {row['mean_difference_fs']:.5f}")
     return 0
 
 
