@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from begam import loop, model, params, sndr
+from begam import loop, model, model_sndr, params, sndr
 
 LEVEL_DBFS = -6.0
 PHASES = 8
@@ -87,8 +87,9 @@ def budget(env):
     offset = COMPARATOR_OFFSET_MV * 1e-3 / vdd
     comparator = model_noise(variant(ideal, work, "offset", env, TH_HIGH=1 / 6 + offset,
                                      TH_LOW=-1 / 6 + offset), work)
-    whole = model_noise(model.build(os.path.join(folder, "begam_params.svh"), os.path.join(work, "whole")),
-                        work, noise=True)
+    whole_image = model.build(os.path.join(folder, "begam_params.svh"), os.path.join(work, "whole"))
+    whole = model_noise(whole_image, work, noise=True)
+    band = model_sndr.dead_band(model_sndr.model_mean(whole_image, work))
     ktc = notes["KTC_RMS"] ** 2 / OSR
     inverter = notes["INVERTER_RMS"] ** 2 / OSR
     return {
@@ -96,7 +97,7 @@ def budget(env):
         "quantization": quantization, "ktc": ktc, "inverter": inverter,
         "leak": leak - quantization, "adder": adder - quantization,
         "comparator": comparator - quantization, "whole": whole,
-        "limits": limits - quantization,
+        "limits": limits - quantization, "dead_band": band,
     }
 
 
@@ -132,8 +133,12 @@ def write(path, result, env):
         handle.write(f"| Whole model, every parameter and its noise | {result['whole'] * v2:.2e} | "
                      f"{snr_db(result['whole']):.1f} | model_sndr's model at this corner |\n\n")
         values, ladder = result["values"], result["ladder"]
-        handle.write(f"The measured leaks are {100 * (1 - values['LEAK1']):.2f} % (int1) and "
-                     f"{100 * (1 - values['LEAK2']):.2f} % (int2) a period, and the outputs are limited at "
+        band = result["dead_band"]
+        handle.write(f"The leaks are measured on each integrator's own bench, from a period held with no input: "
+                     f"{100 * (1 - values['LEAK1']):.2f} % (int1) and "
+                     f"{100 * (1 - values['LEAK2']):.2f} % (int2) a period. The whole model leaves zero output for DC "
+                     f"inputs up to a dead band of {band['positive']:.2g} FS (positive) and {band['negative']:.2g} FS "
+                     f"(negative), the smallest inputs whose 4096-clock mean is not zero, noise on. The outputs are limited at "
                      f"{values['X1_LIMIT']:.2f} FS (x1) and {values['X2_LIMIT']:.2f} FS (x2). The ladder's rhigh resistors do make noise in "
                      f".noise: {ladder['ladder_density_nv']:.1f} nV/rtHz at 1 kHz between the taps, "
                      f"{ladder['ladder_noise_uv']:.2f} uV rms in the band, which the loop shapes with the quantization noise.\n")

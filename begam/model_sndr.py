@@ -1,7 +1,8 @@
 """model_sndr: block runs at the corner, then the model's SNDR over input level.
 
-Prints the parameters, SNDR at each level, peak_sndr_db, dynamic_range_db and the
-histograms of x1, x2 and y at 0.7 FS. The sweep goes to $SIGNOFF_DIR/sndr_sweep.csv.
+Prints the parameters, SNDR at each level, peak_sndr_db, dynamic_range_db, the dead
+band and the histograms of x1, x2 and y at 0.7 FS. The sweep goes to
+$SIGNOFF_DIR/sndr_sweep.csv.
 """
 
 import os
@@ -14,11 +15,34 @@ from begam import model, params
 LEVELS_DBFS = [-60, -50, -40, -30, -20, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
 HISTOGRAM_AMPLITUDE = 0.7
 HISTOGRAM_BINS = 12
+# dead band: DC inputs from 1e-5 to 1e-2 FS, eight a decade, each side
+DEAD_BAND_LEVELS = [1e-5 * 10 ** (step / 8) for step in range(25)]
+DEAD_BAND_CLOCKS = 4096
 
 
 def sweep(image, folder, levels=LEVELS_DBFS):
     results = [model.tone_sndr(image, folder, level) for level in levels]
     return [result.sndr_db for result in results]
+
+
+def dead_band(mean_at, levels=DEAD_BAND_LEVELS):
+    """The smallest DC input of each sign whose mean output leaves zero, in FS."""
+    sides = {}
+    for sign, name in ((1, "positive"), (-1, "negative")):
+        for level in sorted(levels):
+            if mean_at(sign * level) != 0:
+                sides[name] = level
+                break
+        else:
+            raise model.ModelError(f"no {name} input up to {max(levels):g} FS left the dead band")
+    return sides
+
+
+def model_mean(image, folder):
+    def mean_at(level):
+        codes, _ = model.run(image, folder, "dead_band", level=level, clocks=DEAD_BAND_CLOCKS)
+        return float(codes.mean())
+    return mean_at
 
 
 def histograms(image, folder):
@@ -46,6 +70,7 @@ def main(argv):
         figures = sweep(image, os.path.join(folder, "model"))
         lines, peaks = histograms(image, os.path.join(folder, "model"))
         dynamic = model.dynamic_range(LEVELS_DBFS, figures)
+        band = dead_band(model_mean(image, os.path.join(folder, "model")))
     except (params.RunError, model.ModelError, ValueError, OSError) as error:
         print(f"model_sndr failed: {error}", file=sys.stderr)
         return 1
@@ -65,6 +90,9 @@ def main(argv):
     print(f"y_peak_fs = {peaks['y']:.4f}")
     print(f"peak_sndr_db = {max(figures):.2f}")
     print(f"dynamic_range_db = {dynamic:.2f}")
+    print(f"dead_band_positive_fs = {band['positive']:.3g}")
+    print(f"dead_band_negative_fs = {band['negative']:.3g}")
+    print(f"dead_band_fs = {max(band.values()):.3g}")
     return 0
 
 
