@@ -120,6 +120,20 @@ def power_figures(log):
     return figures
 
 
+def dead_band(spec_folder):
+    """The model's dead band at slow, as model_sndr printed it in the sign-off run."""
+    log = os.path.join(spec_folder, "spec", "model_sndr", "slow", "command.log")
+    with open(log) as handle:
+        text = handle.read()
+    band = {}
+    for side in ("positive", "negative"):
+        found = re.findall(rf"^dead_band_{side}_fs\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise ValueError(f"{log}: no dead_band_{side}_fs")
+        band[side] = float(found[-1])
+    return band
+
+
 def pending_rows():
     rows = []
     with open(os.path.join(ROOT, "signoff/pending")) as handle:
@@ -182,6 +196,7 @@ def write(arguments):
     counts = run_counts(arguments.spec)
     verdict, commit, changed = run_label(arguments.spec)
     power = power_figures(arguments.power)
+    band = dead_band(arguments.spec)
     os.makedirs(arguments.work, exist_ok=True)
     spectrum_sndr = plot_spectrum(arguments.params, os.path.join(arguments.work, "spectrum"),
                                   os.path.join(ROOT, "doc/begam_spectrum.png"))
@@ -230,6 +245,10 @@ def write(arguments):
         stretch = " (stretch)" if spec.get("stretch") else ""
         out.append(f"| {name}{stretch} | {entry['limit']}{unit} | {figure} | {entry['where']} | "
                    f"{counts.get(name, 0)} | {SOURCES.get(bench, bench)} | {entry['status']} |")
+    out.append(f"\nIn the same run's model at slow, DC inputs smaller than {band['positive']:.2g} FS (positive) and "
+               f"{band['negative']:.2g} FS (negative) give an all-zero output: these are the smallest inputs whose "
+               "4096-clock mean leaves zero, with the model's noise on. The dead band comes from the integrators' "
+               "leak, which holds a small input's sum under the quantizer's threshold.\n")
     out.append(f"\nThe model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads "
                f"{spectrum_sndr:.1f} dB (`make datasheet`, model parameters from `make model` at slow).\n")
     out.append("## Power by block\n")

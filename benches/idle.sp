@@ -4,8 +4,8 @@
 
 .tran 1n 106.25u 0 10n
 .control
-* Trapezoidal integration at reltol 1e-3: the comparison that chose it is in benches/modulator.sp.
-option reltol=1e-3 method=trap
+* Trapezoidal integration at reltol 1e-3 and a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
+option reltol=1e-3 method=trap chgtol=1e-16
 save v(code_du) v(code_dd) v(vdd) v(xdut.x1p) v(xdut.x1n)
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u

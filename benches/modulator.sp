@@ -4,14 +4,12 @@
 
 .tran 1n 56.25u 0 10n
 .control
-* Trapezoidal integration at reltol 1e-3, as in the idle and agreement decks. With Gear
-* at reltol 1e-3 the extracted core stopped three of nine modulator runs with "timestep
-* too small" at vcm on a p2 edge, so these decks ran Gear at 1e-4, at 2.6 times the CPU
-* time. Trapezoidal at 1e-3 ran all nine modulator runs, the idle run and the three
-* agreement runs (ngspice on copies of the run folders of the CI run of f9c7e65): every
-* mean and all 3 x 256 agreement codes equal to Gear at 1e-4, analog power within
-* 0.03 %, adder output common mode within 0.7 mV, start states within 2e-5 FS.
-option reltol=1e-3 method=trap
+* Trapezoidal integration at reltol 1e-3 with a charge tolerance of 0.1 fC, as in the idle and
+* agreement decks. At the default 10 fC the truncation error check allows each capacitor an error
+* of reltol times 10 fC a step, large against the comparators' nodes of a few fF, so steps grew
+* while they regenerated and runs stopped with "timestep too small" at vcm (doc/failures.md,
+* Simulation time).
+option reltol=1e-3 method=trap chgtol=1e-16
 save v(code_du) v(code_dd) v(vdd) v(ips) v(ins) v(xdut.yp) v(xdut.yn) vdd#branch vcm#branch
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u

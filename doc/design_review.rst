@@ -33,8 +33,8 @@ Plan review
    * - The idle-row budget booked half of the window end effect
      - major
      - Input-referred offset after auto-zero limited to 2 mV
-     - idle bench prints x1 at the window edges and the end effect; tests/test_model.py runs the model at 0, 1 and 2 mV of offset from 24 start states each and holds every 256-clock mean under 0.01 FS
-     - yes
+     - idle bench prints x1 at the window edges and the end effect; tests/test_model.py runs the model at 0, 1 and 2 mV of offset from 24 start states each and holds every 256-clock mean under 0.01 FS; int1's residual offset against the 2 mV is covered only by make int1-mc
+     - the 2 mV only outside CI: make int1-mc (int1_step at slow, 40 fixed-seed mismatch samples) gave 0.26 mV worst and 0.10 mV rms, the drift of each sample's quiet clocks over its gain
    * - Swing bounds and int1's worst step were understated
      - minor
      - Swings from the iterated loop, int1_step takes the wrong extreme level for 40 ns and then the opposite one
@@ -116,3 +116,71 @@ First landing
      - Each block runs on its own bench before the next is built, and its figures go into its comments with the command that made them
      - the cells' comments
      - yes
+
+Landing of the whole specification
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 25 25 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1. Both integrators lost far more of their state each period than their gain explains: at slow int1 kept 0.963 and int2 0.939 a period with no input. Each CI rejoined its output on the undelayed phase while xp was still held at VCM, and every capacitor on xp gives up its virtual-ground charge at the reset
+     - critical
+     - CI output switches on p1d and p2d, with the xp reset; common-mode caps halved (1.5 Cu in int1, 0.5 Cu in int2); offset caps doubled (8 Cu and 4 Cu). Retention 0.986, 0.986, 0.983 (int1) and 0.989, 0.989, 0.987 (int2) at tt, slow and fast. The 0.99 stretch needs more inverter gain (doc/failures.md, Integrators lost state at the reset)
+     - int1_step and int2_step at every corner print retention and the corrected gain; own rows int1_retention and int2_retention (0.98), stretch rows at 0.99
+     - yes; the stretch rows are missed
+   * - R2. The model's leaks were gain ratios, and each gain counted the lost state as gain
+     - critical
+     - begam/params.py takes LEAK1 and LEAK2 from the hold clocks of int1_step and int2_step and B and A2 from each step corrected for the state kept; the model integrates as x = LEAK x + B u
+     - peak_sndr at slow on the measured leaks; tests/test_params.py reads a synthetic run folder with known retention, gain, thresholds in both orders and noise
+     - yes
+   * - R3. The transistor modulator could not run a tone: every 2.5 kHz tone run stopped with "timestep too small" at vcm a few ns after the strobe
+     - major
+     - open
+     - a tone deck and make target, outside CI
+     - no
+   * - R4. Slips in the measurement code passed every test
+     - major
+     - Known-answer tests for each slip found, each seen to fail on a copy with the slip: INT1 step input halved and the LEAK2 or kT/C slips (tests/test_params.py), thresholds divided by 2 VDD (test_params, both orders), the agreement difference taken as a sum (tests/test_agreement.py), the start-up read on the other phase edge (tests/test_startup.py, a common mode that flips each phase), int1's DD edge taken as falling (tests/test_steps.py)
+     - make test
+     - yes
+   * - R5. make typ failed before make layout, make sndr reran make model, make datasheet failed late
+     - major
+     - Every transistor target needs the extracted core and makes it, sndr reuses the parameter file, datasheet checks its sign-off table first
+     - the Makefile
+     - yes
+   * - R6. The loop had a dead zone: at slow the model gave zero codes for DC inputs up to 3e-4 FS
+     - major
+     - The leak is smaller (R1). model_sndr prints the dead band, the smallest DC input of each sign whose 4096-clock mean leaves zero, at slow with the noise on
+     - model_sndr at slow; tests/test_dead_band.py checks it against the settled loop's own formula for two leaky parameter sets
+     - yes
+   * - R7. The adder's track channel cannot take a shield, and its couplings move int2_overshoot to 6 % and int1_cm_overshoot to 6 %
+     - major
+     - open
+     - a channel computed from its track list, with vss shields
+     - no
+   * - R8. The comparator is mirror-symmetric rather than common-centroid, and no quantizer is drawn
+     - major
+     - open
+     - an ABBA comparator and a drawn quantizer
+     - no
+   * - R9. Documents contradicted their cited runs; int1's comments gave the wrong current and settling margin; no mismatch run covered int1's offset
+     - minor
+     - int1's and int2's comments carry this landing's runs; make int1-mc runs int1_step on 40 fixed-seed mismatch samples at slow. The other documents are regenerated from the CI run of this landing
+     - make int1-mc (outside CI), the cells' comments
+     - partly; the adder and crossing notes are not rerun
+   * - R10. The clock bench loaded each phase with 1 fF per um of gate; comparator mismatch and the adder's common-mode shift were never combined; the int1 noise deck left out the common-mode caps
+     - minor
+     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The other two are open
+     - clocks bench
+     - partly
+   * - R11. The datasheet lacked the decimator's response, the clock and analog interfaces, power with the decimator, area and a figure of merit
+     - minor
+     - open
+     - datasheet sections
+     - no

@@ -73,6 +73,7 @@ make test    # the project's own tests
 |---|---|
 | `make corners`, `make idle`, `make startup`, `make steps`, `make comparator` | the transistor benches at their corners |
 | `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C |
+| `make int1-mc` | int1_step on 40 fixed-seed mismatch samples at slow, for int1's residual offset |
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh |
 | `make sndr` | a coherent 2.5 kHz tone through that model, SNDR from a Hann-windowed FFT |
@@ -81,7 +82,7 @@ make test    # the project's own tests
 | `make datasheet` | doc/datasheet.md and its plots, from the last `signoff run signoff/begam.toml` |
 | `make crossings` | the block benches at the crossings of the ranges, outside CI |
 
-CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every ngspice run.
+Every transistor target first draws and extracts the core if build/extracted is missing. CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, prints signoff/pending and the analysis CPU time of every ngspice run.
 
 ## Repository
 
@@ -96,6 +97,6 @@ CI (.ci/run) runs `make test` and `make layout`, then `signoff run` on every con
 | rtl/, tb/ | the sinc3 decimator and its self-checking testbench |
 | flow/ | the decimator's OpenROAD flow settings, constraints and timing script |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| tests/ | pytest, cases/, fixtures/, faults/ |
+| tests/ | pytest, its synthetic bench waveforms, cases/ and faults/ |
 | doc/ | datasheet, budget, design review table, failure notes, crossing runs, plots |
 | crossings/, scripts/ | the crossing configuration and its runner, the layout plot script |

@@ -59,6 +59,10 @@ The landed CI run of f9c7e65 ended with exit 1 after 52 minutes, although all th
 
 The same run took 52 minutes against the 30-minute aim, for four reasons: the modulator, idle and agreement decks ran Gear at reltol 1e-4 (10 to 20 CPU minutes each); the agreement and model benches ran their block decks side by side in threads, so a command bench that signoff counts as one job took up to five cores; the comparator searched each threshold in nine bisection steps; and signoff starts the agreement runs late, since it dispatches benches in the order of the specification's rows. The modulator-level decks now run trapezoidal integration at reltol 1e-3, which gave the same means and agreement codes as Gear at 1e-4 on every one of their 13 runs, the command benches run their decks one after another, and the comparator and comparator_adder searches take seven steps. CI on a clean clone of 9416934 then passed in 27.5 minutes (161 CPU minutes), with the agreement runs dispatched 15 minutes in, after the 80 comparator samples (76 CPU minutes). The comparator deck now runs at reltol 2e-4, still first order, which took 37 s a sample against 56 s and moved no threshold by more than one bisection step; CI on a clean clone of b2ac1d0 passed in 23.3 minutes (131 CPU minutes).
 
+With the integrators that keep their state (Integrators lost state at the reset), trapezoidal integration at reltol 1e-3 stopped all three fast modulator runs and the +0.5 FS agreement run at tt with "timestep too small" at vcm (`signoff sim signoff/begam.toml modulator --corner fast`, model_agreement at tt). Each stop fell 172 to 175 ns into its clock, 0.5 to 3 ns after the p1d edge, while the comparators evaluated and int1's bottom plates floated with every DAC switch off. On copies of the fast +0.5 FS run folder, 8 to 12 us long, Gear at reltol 1e-3 and 1e-4, trtol 1 with either method, trtol 3 and a 1 GOhm rshunt ran past the stop, and gmin 1e-10 did not. Whole runs then moved the stop again: Gear at 1e-3 stopped at +0.5 FS (30.3 us), the 1 GOhm rshunt at 0 and +0.5 FS, and trtol 1, which ran the three fast runs, the idle run and the three agreement runs, stopped slow at -0.5 FS at 12.29 us.
+
+A run that saved every node up to that stop showed the cause. Both comparators were regenerating, and the last steps grew from 0.19 to 0.52 ns while their latch nodes moved by 0.2 V a step. ngspice's truncation error check allows each capacitor an error of reltol times the larger of its charge and chgtol, and chgtol defaults to 10 fC, so the check never limited a step on the comparators' nodes of a few fF, nor on the extracted core's wiring. With chgtol at 0.1 fC and the default trtol, trapezoidal integration ran the three fast runs and slow at -0.5 FS whole (5 to 7 CPU minutes each, with eight runs sharing the machine). The modulator, idle and agreement decks now set chgtol 1e-16.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
