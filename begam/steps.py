@@ -14,6 +14,9 @@ integrator keeps over one period. The drift over two quiet clocks at zero state 
 the step is its offset, and the step's gain is corrected for both:
     retention = (x[step + 1] - drift) / x[step]
     gain = (x[step] - retention x[step - 1] - drift) / input
+Where the step leaves a state too small to read a share from, the step and common-mode
+figures are still printed and the hold figures are not, so the retention rows have no
+value and fail, while the step rows judge the step.
 """
 
 import os
@@ -48,6 +51,10 @@ def edges(time, phase, level, rising):
         after = instant + 1e-15
 
 
+class NoHoldState(ValueError):
+    """The step left too small a state to read a retention from."""
+
+
 def hold_figures(finals, index, input_fs):
     """Retention, drift and corrected gain from the final values (FS) of each clock."""
     if index < 3 or index + 1 >= len(finals):
@@ -55,7 +62,7 @@ def hold_figures(finals, index, input_fs):
     drift = finals[index - 2] - finals[index - 3]
     state = finals[index]
     if abs(state) < MIN_HOLD_STATE:
-        raise ValueError("the state before the hold is too small to read a retention from")
+        raise NoHoldState(f"the state before the hold, {state:.3g} FS, is too small to read a retention from")
     retention = (finals[index + 1] - drift) / state
     gain = (state - retention * finals[index - 1] - drift) / input_fs
     return {"retention": retention, "gain": gain, "drift_fs": drift}
@@ -114,7 +121,10 @@ def figures(time, vectors, phase, switch=None, step_clock=None, input_fs=None):
     }
     if input_fs is not None:
         finals = [value_at(time, differential, end - guard) / vdd for end in end_of]
-        result.update(hold_figures(finals, index, input_fs))
+        try:
+            result.update(hold_figures(finals, index, input_fs))
+        except NoHoldState as error:
+            print(f"no retention, gain or drift: {error}", file=sys.stderr)
     return result
 
 

@@ -50,7 +50,7 @@ def test_int1_step_starts_at_dd_rising(tmp_path):
 
 def test_small_hold_state_fails():
     finals = [0, 0, 0, 0, -0.01, 0.01, 0.0097, 0.0094]
-    with pytest.raises(ValueError):
+    with pytest.raises(steps.NoHoldState):
         steps.hold_figures(finals, 5, 1.5)
 
 
@@ -62,3 +62,12 @@ def test_hold_without_a_clock_after_fails():
 def test_missing_bench_file_fails(tmp_path):
     with pytest.raises(OSError):
         steps.bench_figures("int1", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["int1", "int2"])
+def test_dead_integrator_prints_its_step_but_no_retention(tmp_path, name, capsys):
+    # a step of 0.0015 FS: the hold is unreadable, and the step rows must still fail
+    _, figures = bench(tmp_path, name, gain=0.001, drift=0.0)
+    assert "retention" not in figures and "gain" not in figures
+    assert figures["overshoot_pct"] >= 100
+    assert "too small" in capsys.readouterr().err

@@ -41,6 +41,8 @@ Each integrator's bench now prints its retention and its step gain corrected for
 
 Attempt 3 gives 0.986, 0.986 and 0.983 (int1) and 0.989, 0.989 and 0.987 (int2) at tt, slow and fast, so the 0.98 rows are met and the 0.99 stretch rows are missed. The remaining loss is mostly CS itself: with about 34 dB through Cc, CS1/(CI1 Ae) alone is about 1 %. More gain needs a cascode or a second stage, which is an architecture change. Smaller Cm weakens the common-mode loop (16/19 a clock in int1, 4/5 in int2), and the start-up row still reads 1 clock at every corner.
 
+The first CI run with the retention rows (clean clone of 8e9f219, `bash .ci/run` with an empty HOME) met every row but failed the faults check: with int1's reset gates swapped, the step left a state of 0.0002 FS, the post of int1_step stopped on "too small to read a retention from", and so int1_overshoot had no value instead of failing. The post now prints the step and common-mode figures whatever the hold, and leaves out only the hold figures when the state is too small (a test holds it to that); on the saved waveform of that fault at tt it reads an overshoot of 319 %, and the retention rows have no value and fail.
+
 ## Common mode started far from VCM
 
 With the integrating capacitor on the output at the operating point, int1's output common mode started at 1.08 V and closed on VCM by the common-mode factor of 16/22 a clock, so the common-mode step in int1_step was buried in the drift. The `.ic` above fixes the start. The common-mode step is also read against a quiet clock, because the adder's sampling kicks int1's common mode by a few mV every clock.
