@@ -160,6 +160,8 @@ def noise_fills(netlist):
         "CS": "cap_cmim " + device_parameters(int1, "Xcsp", "cap_cmim"),
         "CI": "cap_cmim " + device_parameters(int1, "Xcip", "cap_cmim"),
         "CC": "cap_cmim " + device_parameters(int1, "Xccp", "cap_cmim"),
+        "CMO": "cap_cmim " + device_parameters(int1, "Xcmop", "cap_cmim"),
+        "CMX": "cap_cmim " + device_parameters(int1, "Xcmxp", "cap_cmim"),
         "CLOAD": "cap_cmim " + device_parameters(int2, "Xcsp", "cap_cmim"),
     }
 
@@ -235,9 +237,12 @@ def run_blocks(env):
 def read_blocks(work):
     def bench(name):
         try:
-            return steps.bench_figures(name, os.path.join(work, f"{name}_step"))
+            figures = steps.bench_figures(name, os.path.join(work, f"{name}_step"))
         except (OSError, ValueError) as error:
             raise RunError(f"{name}_step: {error}") from None
+        if "retention" not in figures:
+            raise RunError(f"{name}_step: the step left too small a state to read a retention from")
+        return figures
 
     return {
         "int1": bench("int1"),

@@ -159,7 +159,7 @@ Landing of the whole specification
      - The leak is smaller (R1). model_sndr prints the dead band, the smallest DC input of each sign whose 4096-clock mean leaves zero, at slow with the noise on
      - model_sndr at slow; tests/test_dead_band.py checks it against the settled loop's own formula for two leaky parameter sets
      - yes
-   * - R7. The adder's track channel cannot take a shield, and its couplings move int2_overshoot to 6 % and int1_cm_overshoot to 6 %
+   * - R7. The adder's track channel cannot take a shield, and its couplings move int2_overshoot to 6 % and int1_cm_overshoot to 6 % (with this landing's integrators, int2_overshoot reads 4.2 to 6.6 % and int1_cm_overshoot 0.13 %)
      - major
      - open
      - a channel computed from its track list, with vss shields
@@ -176,8 +176,8 @@ Landing of the whole specification
      - partly; the adder and crossing notes are not rerun
    * - R10. The clock bench loaded each phase with 1 fF per um of gate; comparator mismatch and the adder's common-mode shift were never combined; the int1 noise deck left out the common-mode caps
      - minor
-     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The other two are open
-     - clocks bench
+     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The int1 noise deck puts both common-mode caps on the summing node: at slow its output noise moved from 9.26e-9 to 9.20e-9 V^2, since the added capacitance narrows the band as much as it raises the noise gain (the deck run alone on the slow netlist of this landing). Comparator mismatch at fast through the adder is open
+     - clocks bench; model_sndr's int1_noise run
      - partly
    * - R11. The datasheet lacked the decimator's response, the clock and analog interfaces, power with the decimator, area and a figure of merit
      - minor

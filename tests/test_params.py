@@ -106,3 +106,23 @@ def test_a_truncated_bench_waveform_fails(tmp_path):
         handle.writelines(lines[: len(lines) // 2])
     with pytest.raises(params.RunError):
         params.parameters(env, run=False)
+
+
+@pytest.mark.parametrize("name, writer", [("int1", benchwaves.int1_bench), ("int2", benchwaves.int2_bench)])
+def test_an_integrator_with_no_hold_state_fails(tmp_path, name, writer):
+    env = run_folder(tmp_path, 200.0, -200.0)
+    writer(os.path.join(env["SIGNOFF_DIR"], f"{name}_step", f"{name}_step.txt"), 0.97, 0.001, 0.0)
+    with pytest.raises(params.RunError, match="too small"):
+        params.parameters(env, run=False)
+
+
+def test_the_noise_deck_takes_every_cap_on_the_summing_node(tmp_path):
+    root = os.path.dirname(CASES)
+    netlist = tmp_path / "cells.spice"
+    with open(netlist, "w") as out:
+        for cell in ("begam_int1", "begam_int2"):
+            with open(os.path.join(root, "..", "cells", f"{cell}.spice")) as handle:
+                out.write(handle.read())
+    fills = params.noise_fills(str(netlist))
+    assert {"CS", "CI", "CC", "CMO", "CMX"} <= set(fills)
+    assert all(fill.startswith("cap_cmim w=") for name, fill in fills.items() if name not in ("NMOS", "PMOS", "CLOAD"))
