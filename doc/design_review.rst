@@ -99,7 +99,7 @@ First landing
    * - L4. The inverter gives about 30 dB, against the 40 dB that the budget assumes
      - major
      - Longer channels do not help through the offset capacitor (32 dB at L = 1u, no more at 2u or 3u). We keep it and carry the measured gains (b = 0.48, a2 = 0.47, adder 10 % low) into the model
-     - int1_step, int2_step and adder_step print the effective coefficients. The model takes them as leaks of 3.2 % (int1) and 3.1 % (int2) a period at slow, and make budget books their cost at 77.4 dB alone at -6 dBFS
+     - int1_step, int2_step and adder_step print the effective coefficients. The model took the gain ratios as leaks of 3.2 % and 3.1 % a period at slow; it now takes its leaks from the hold periods (R2), 1.37 % and 1.10 % at slow, and make budget books their cost at 81.8 dB alone
      - yes
    * - L5. int1's output common mode needed about 30 clocks from the operating point
      - major

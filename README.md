@@ -39,16 +39,16 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
 | int1_retention, int2_retention (own rows) | 0.98 | int1 0.986, 0.986, 0.983; int2 0.989, 0.989, 0.987 | tt, slow, fast | extracted adder as load, int1_step and int2_step, a period held with no input |
 | int1_retention_stretch, int2_retention_stretch (own stretch rows) | 0.99 | the same figures, missed | tt, slow, fast | the same runs |
-| peak_sndr | 70 dB | 76.4 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
-| dynamic_range (stretch) | 80 dB | 74.2 dB, missed | slow | the same run; its error budget is in doc/budget.md |
+| peak_sndr | 70 dB | 76.6 dB at -3 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
+| dynamic_range (stretch) | 80 dB | 73.5 dB, missed | slow | the same run; its error budget is in doc/budget.md |
 | model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit b2ac1d0 (`bash .ci/run` with an empty HOME) gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught, and exited 0 after 23.3 minutes on 8 cores (131 CPU minutes of ngspice analysis). The 80 comparator samples take 49 of those CPU minutes, the nine modulator runs 29 (about 3 each, trapezoidal integration at reltol 1e-3) and the three agreement runs 24. signoff dispatches benches in the order of the specification's rows, so the agreement runs start about 12 minutes in and end the spec check at 20.5 minutes; the planted faults take 2.2 minutes more. CI on a clean clone of 313157c, which changes only comments and docs, gave the same figures and verdicts and exited 0 after 24.9 minutes.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit edb35b0 (`bash .ci/run` with an empty HOME) gave these figures (its spec/table.md), with SIGNOFF PASS for begam, begam_adder and begam_comparator and every planted fault caught, and exited 0 after 29.3 minutes on 8 cores (159 CPU minutes of ngspice analysis), with one more ngspice run of this project's, at the lowest priority, sharing the machine. The nine modulator runs take 47 of those CPU minutes (about 5 each, trapezoidal integration at reltol 1e-3 with a 0.1 fC charge tolerance), the 80 comparator samples 46 and the three agreement runs 34; the planted faults take 2.4 minutes at the end. CI on a clean clone of 15bda71, whose noise deck left out int1's common-mode caps, was stopped 4 minutes in; the one before it, of 8e9f219, met every row and failed the faults check (doc/failures.md, Integrators lost state at the reset).
 
-The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 76.4 dB at -2 dBFS, and its dynamic range, a stretch row, is 74.2 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.3e-4 FS positive and 1.8e-4 FS negative at slow with the noise on (model_sndr in the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
+The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 76.6 dB at -3 dBFS, and its dynamic range, a stretch row, is 73.5 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.8e-4 FS positive and 1.3e-4 FS negative at slow with the noise on (model_sndr in the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## Planted faults
 
@@ -56,9 +56,9 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (its step moves 0.0002 FS; the retention rows have no value) |
-| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (31.6 dB at slow) |
-| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | peak_sndr (66.6 dB at slow) |
+| int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 383 %: its step moves under 0.001 FS, so the retention rows have no value) |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (31.7 dB at slow) |
+| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | peak_sndr (66.4 dB at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
 

@@ -7,12 +7,12 @@ In-band noise and error of begam at slow, 1.14 V and 0 C, for a 2.5 kHz tone at 
 |---|---|---|---|
 | Quantization, ideal loop iterated with the tone | 3.45e-09 | 76.8 | begam/loop.py, mean of 8 tone phases |
 | kT/C of CS1, both sides and phases | 5.68e-10 | 84.6 | 8 kT / (CS1 OSR), CS1 = 829 fF from the netlist |
-| Inverter noise of int1 (estimate) | 2.32e-09 | 78.5 | .noise of int1's inverter in its integrating phase, doubled for auto-zero |
+| Inverter noise of int1 (estimate) | 2.30e-09 | 78.5 | .noise of int1's inverter in its integrating phase, doubled for auto-zero |
 | Finite gain: int1 and int2 leak | 1.08e-09 | 81.8 | model with the measured leaks, less quantization |
 | Adder gains, strobe error and measured thresholds | 1.85e-09 | 79.5 | model with the adder_step and comparator figures, less quantization |
 | Integrator output limits | 7.69e-10 | 83.3 | model with x1 and x2 limited where the inverters' gain halves, less quantization |
 | Comparator offset of 60 mV, before any trim | 3.68e-10 | 86.5 | model with both thresholds moved, less quantization |
 | Sum of the lines | 1.04e-08 | 72.0 | |
-| Whole model, every parameter and its noise | 6.96e-09 | 73.7 | model_sndr's model at this corner |
+| Whole model, every parameter and its noise | 7.33e-09 | 73.5 | model_sndr's model at this corner |
 
-The leaks are measured on each integrator's own bench, from a period held with no input: 1.37 % (int1) and 1.10 % (int2) a period. The whole model leaves zero output for DC inputs up to a dead band of 0.00013 FS (positive) and 0.00018 FS (negative), the smallest inputs whose 4096-clock mean is not zero, noise on. The outputs are limited at 0.58 FS (x1) and 0.59 FS (x2). The ladder's rhigh resistors do make noise in .noise: 51.7 nV/rtHz at 1 kHz between the taps, 5.82 uV rms in the band, which the loop shapes with the quantization noise.
+The leaks are measured on each integrator's own bench, from a period held with no input: 1.37 % (int1) and 1.10 % (int2) a period. The whole model leaves zero output for DC inputs up to a dead band of 0.00018 FS (positive) and 0.00013 FS (negative), the smallest inputs whose 4096-clock mean is not zero, noise on. The outputs are limited at 0.58 FS (x1) and 0.59 FS (x2). The ladder's rhigh resistors do make noise in .noise: 51.7 nV/rtHz at 1 kHz between the taps, 5.82 uV rms in the band, which the loop shapes with the quantization noise.

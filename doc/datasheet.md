@@ -30,37 +30,44 @@ The comparator's mismatch rows also run at 85 C at the slow corner.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/begam.toml` (verdict PASS), spec/table.md. Its inputs match commit b2ac1d0. The worst figure over the row's corners is given, with the run where it was found, and Runs counts the corners, levels and samples that gave the row a figure (spec/values.csv). The status is signoff's own, which says 'on the schematic' for any run in which some block is not drawn. The source column names the blocks that were simulated from their extraction.
+Every figure below comes from `signoff run signoff/begam.toml` (verdict PASS), spec/table.md. Its inputs match commit edb35b0. The worst figure over the row's corners is given, with the run where it was found, and Runs counts the corners, levels and samples that gave the row a figure (spec/values.csv). The status is signoff's own, which says 'on the schematic' for any run in which some block is not drawn. The source column names the blocks that were simulated from their extraction.
 
 | Row | Limit | Figure | Where | Runs | Source | Status |
 |---|---|---|---|---|---|---|
 | mean_error | at most 0.03 FS | 1.1102e-16 FS | tt level=-0.5 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | idle_mean | at most 0.01 FS | 0 FS | tt | 1 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
-| analog_power | at most 150 uW | 74.866 uW | tt level=-0.5 | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
+| analog_power | at most 150 uW | 74.902 uW | tt level=-0.5 | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | startup | at most 32 clocks | 1 clocks | tt | 3 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | threshold_error | at most 60 mV | 35.5 mV | slow temp=85 sample 30 | 80 | extracted comparators, schematic ladder | met on the schematic |
 | decision_time | at most 40 ns | 6.9206 ns | slow temp=0 sample 12 | 80 | extracted comparators, schematic ladder | met on the schematic |
 | comparator_energy (stretch) | at most 150 fJ | 188.54 fJ | tt | 1 | extracted comparators, schematic ladder | missed on the schematic (stretch) |
-| int1_settling | at most 0.5 % | 0.13251 % | slow | 3 | schematic int1, extracted adder as its load | met on the schematic |
-| int1_overshoot | at most 10 % | 0.0057972 % | fast | 3 | schematic int1, extracted adder as its load | met on the schematic |
-| int1_cm_overshoot | at most 10 % | 6.0948 % | tt | 3 | schematic int1, extracted adder as its load | met on the schematic |
-| int2_overshoot | at most 10 % | 5.9553 % | slow | 3 | schematic int2, extracted adder as its load | met on the schematic |
-| int2_cm_overshoot | at most 10 % | 0.017862 % | fast | 3 | schematic int2, extracted adder as its load | met on the schematic |
-| adder_overshoot | at most 10 % | 0.066411 % | fast | 3 | extracted adder and comparators, schematic int2 | met on the schematic |
-| peak_sndr | at least 70 dB | 73.18 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | met on the schematic |
-| dynamic_range (stretch) | at least 80 dB | 66.79 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | missed on the schematic (stretch) |
+| int1_settling | at most 0.5 % | 0.0046599 % | slow | 3 | schematic int1, extracted adder as its load | met on the schematic |
+| int1_overshoot | at most 10 % | 0.0032412 % | fast | 3 | schematic int1, extracted adder as its load | met on the schematic |
+| int1_cm_overshoot | at most 10 % | 0.13043 % | fast | 3 | schematic int1, extracted adder as its load | met on the schematic |
+| int2_overshoot | at most 10 % | 6.6372 % | slow | 3 | schematic int2, extracted adder as its load | met on the schematic |
+| int2_cm_overshoot | at most 10 % | 0.012845 % | fast | 3 | schematic int2, extracted adder as its load | met on the schematic |
+| adder_overshoot | at most 10 % | 0.068786 % | fast | 3 | extracted adder and comparators, schematic int2 | met on the schematic |
+| peak_sndr | at least 70 dB | 76.61 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | met on the schematic |
+| dynamic_range (stretch) | at least 80 dB | 73.47 dB | slow | 1 | model, parameters from block runs on the extracted core at slow | missed on the schematic (stretch) |
 | model_agreement | at most 0.02 FS | 0 FS | tt level=-0.5 | 3 | model against a transistor run of the extracted core | met on the schematic |
 | decimator_bench | at most 0 | 0 | tt | 1 | RTL in Icarus | met |
 | decimator_reset | at most 0 | 0 | tt | 1 | RTL in Icarus | met |
 | decimator_setup_slack | at least 0 ns | 192.82 ns | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
 | decimator_hold_slack | at least 0 ns | 0.1315 ns | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
 | decimator_route | at most 0 | 0 | tt | 1 | routed netlist, stock OpenROAD flow, the kit's slow and fast Liberty | met |
-| adder_cm_error | at most 40 mV | 36.774 mV | fast level=0.5 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
+| adder_cm_error | at most 40 mV | 24.86 mV | tt level=0.0 | 9 | transistors: extracted adder and comparators, other blocks schematic | met on the schematic |
 | threshold_error_adder | at most 60 mV | 31.855 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
 | threshold_cm_below | at least 40 mV | 48.341 mV | fast | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
 | threshold_cm_above | at least 40 mV | 40.364 mV | slow | 3 | extracted adder and comparators, schematic int2 and ladder | met on the schematic |
+| int1_retention | at least 0.98 | 0.98315 | fast | 3 | schematic int1, extracted adder as its load | met on the schematic |
+| int2_retention | at least 0.98 | 0.98732 | fast | 3 | schematic int2, extracted adder as its load | met on the schematic |
+| int1_retention_stretch (stretch) | at least 0.99 | 0.98315 | fast | 3 | schematic int1, extracted adder as its load | missed on the schematic (stretch) |
+| int2_retention_stretch (stretch) | at least 0.99 | 0.98732 | fast | 3 | schematic int2, extracted adder as its load | missed on the schematic (stretch) |
 
-The model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads 70.3 dB (`make datasheet`, model parameters from `make model` at slow).
+In the same run's model at slow, DC inputs smaller than 0.00018 FS (positive) and 0.00013 FS (negative) give an all-zero output: these are the smallest inputs whose 4096-clock mean leaves zero, with the model's noise on. The dead band comes from the integrators' leak, which holds a small input's sum under the quantizer's threshold.
+
+
+The model's SNDR against level at slow is in the plot below; its spectrum at -6 dBFS reads 73.3 dB (`make datasheet`, model parameters from `make model` at slow).
 
 ## Power by block
 
@@ -68,16 +75,16 @@ From `signoff sim signoff/begam.toml power --corner tt` (1.2 V, 27 C, +0.5 FS in
 
 | Block | Supply | Power (uW) |
 |---|---|---|
-| int1 | vdd | 42.71 |
-| int2 | vdd | 21.07 |
-| adder | vdd | 6.84 |
+| int1 | vdd | 42.75 |
+| int2 | vdd | 21.08 |
+| adder | vdd | 6.83 |
 | ladder | vdd | 2.99 |
-| two comparators | vdd | 0.75 |
+| two comparators | vdd | 0.74 |
 | DAC references | vdd | 0.46 |
-| VCM source | vcm | 0.05 |
+| VCM source | vcm | 0.02 |
 | clock buffers | vddd | 2.60 |
 | decoder and DAC drivers | vddd | 0.47 |
-| analog total (vdd and vcm) | | 74.87 |
+| analog total (vdd and vcm) | | 74.88 |
 
 ## Pending
 

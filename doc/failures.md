@@ -106,4 +106,4 @@ A run that saved every node up to that stop showed the cause. Both comparators w
 - The stock flow stopped in OpenSTA with STA-0171 on the `signed` output port that Yosys's own Verilog reader writes into the netlist. The flow reads the RTL with slang (SYNTH_HDL_FRONTEND = slang).
 - `set_timing_derate -early 0.95 -late 1.05` is refused (STA-0110), so the timing script gives the two derates in two commands. In a fresh OpenROAD session without the platform's setRC.tcl, estimated wires had no capacitance (EST-0018), so the fallback for a missing SPEF sources it first.
 - In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit known, which added false unknown codes in the decimator testbench. The testbench finds unknowns with a reduction XOR compared against X.
-- The dynamic range (a stretch row) read 66.8 dB at slow against 80 dB in the CI run of b2ac1d0. The integrators leak 3.2 % (int1) and 3.1 % (int2) a period, because the inverter gives only about 33 dB through its offset capacitor, and a leaky loop with a three-level quantizer holds small inputs inside the dead zone: at -60 dBFS the model gives 8.9 dB. With the leaks set to zero and all else as measured, the same sweep gives 76.3 dB of dynamic range and 77.3 dB peak (a model run on the slow parameters, outside CI). With the integrators that keep 0.986 and 0.989 of their state (Integrators lost state at the reset) and the model's leaks taken from their holds, it reads 74.2 dB and the peak 76.4 dB (`signoff sim signoff/begam.toml model_sndr --corner slow`).
+- The dynamic range (a stretch row) read 66.8 dB at slow against 80 dB in the CI run of b2ac1d0. The integrators leak 3.2 % (int1) and 3.1 % (int2) a period, because the inverter gives only about 33 dB through its offset capacitor, and a leaky loop with a three-level quantizer holds small inputs inside the dead zone: at -60 dBFS the model gives 8.9 dB. With the leaks set to zero and all else as measured, the same sweep gives 76.3 dB of dynamic range and 77.3 dB peak (a model run on the slow parameters, outside CI). With the integrators that keep 0.986 and 0.989 of their state (Integrators lost state at the reset) and the model's leaks taken from their holds, it read 74.2 dB and the peak 76.4 dB (`signoff sim signoff/begam.toml model_sndr --corner slow`), and 73.5 dB and 76.6 dB in the CI run of edb35b0, whose int1 noise deck also takes the common-mode caps.
