@@ -141,9 +141,9 @@ Landing of the whole specification
      - yes
    * - R3. The transistor modulator could not run a tone: every 2.5 kHz tone run stopped with "timestep too small" at vcm a few ns after the strobe
      - major
-     - open
+     - The stops were traced to the truncation check's 10 fC charge floor, which never limited a step on the comparators' nodes while they regenerated (doc/failures.md, Simulation time); the modulator-level decks set chgtol 1e-16. With it, a coherent 2.5 kHz tone at -3 dBFS at slow (2048 clocks after 16 of warm-up, the modulator deck with sine inputs on a copy of this landing's slow run folder, outside CI) ran whole on the extracted core in 6290 s of analysis: DU 26.7 %, DN 46.7 %, DD 26.7 % of the codes, fundamental 0.708 FS. Its tone lies in bin 2, inside begam.sndr's DC exclusion, so no SNDR is read from it. The 4096-clock tones, make tone and the comparison with the model are open
      - a tone deck and make target, outside CI
-     - no
+     - partly
    * - R4. Slips in the measurement code passed every test
      - major
      - Known-answer tests for each slip found, each seen to fail on a copy with the slip: INT1 step input halved and the LEAK2 or kT/C slips (tests/test_params.py), thresholds divided by 2 VDD (test_params, both orders), the agreement difference taken as a sum (tests/test_agreement.py), the start-up read on the other phase edge (tests/test_startup.py, a common mode that flips each phase), int1's DD edge taken as falling (tests/test_steps.py)

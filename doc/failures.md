@@ -63,7 +63,7 @@ The same run took 52 minutes against the 30-minute aim, for four reasons: the mo
 
 With the integrators that keep their state (Integrators lost state at the reset), trapezoidal integration at reltol 1e-3 stopped all three fast modulator runs and the +0.5 FS agreement run at tt with "timestep too small" at vcm (`signoff sim signoff/begam.toml modulator --corner fast`, model_agreement at tt). Each stop fell 172 to 175 ns into its clock, 0.5 to 3 ns after the p1d edge, while the comparators evaluated and int1's bottom plates floated with every DAC switch off. On copies of the fast +0.5 FS run folder, 8 to 12 us long, Gear at reltol 1e-3 and 1e-4, trtol 1 with either method, trtol 3 and a 1 GOhm rshunt ran past the stop, and gmin 1e-10 did not. Whole runs then moved the stop again: Gear at 1e-3 stopped at +0.5 FS (30.3 us), the 1 GOhm rshunt at 0 and +0.5 FS, and trtol 1, which ran the three fast runs, the idle run and the three agreement runs, stopped slow at -0.5 FS at 12.29 us.
 
-A run that saved every node up to that stop showed the cause. Both comparators were regenerating, and the last steps grew from 0.19 to 0.52 ns while their latch nodes moved by 0.2 V a step. ngspice's truncation error check allows each capacitor an error of reltol times the larger of its charge and chgtol, and chgtol defaults to 10 fC, so the check never limited a step on the comparators' nodes of a few fF, nor on the extracted core's wiring. With chgtol at 0.1 fC and the default trtol, trapezoidal integration ran the three fast runs and slow at -0.5 FS whole (5 to 7 CPU minutes each, with eight runs sharing the machine). The modulator, idle and agreement decks now set chgtol 1e-16.
+A run that saved every node up to that stop showed the cause. Both comparators were regenerating, and the last steps grew from 0.19 to 0.52 ns while their latch nodes moved by 0.2 V a step. ngspice's truncation error check allows each capacitor an error of reltol times the larger of its charge and chgtol, and chgtol defaults to 10 fC, so the check never limited a step on the comparators' nodes of a few fF, nor on the extracted core's wiring. With chgtol at 0.1 fC and the default trtol, trapezoidal integration ran the three fast runs and slow at -0.5 FS whole (5 to 7 CPU minutes each, with eight runs sharing the machine). The modulator, idle and agreement decks now set chgtol 1e-16. The same setting then ran a coherent 2.5 kHz tone at -3 dBFS at slow whole, 2048 clocks after 16 of warm-up on the extracted core (6290 s of analysis on one core, a copy of the slow modulator run folder with sine inputs, outside CI), where every earlier tone run had stopped.
 
 ## Clock, decoder and DAC drafts
 
