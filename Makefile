@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator mc int1-mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
+.PHONY: test typ corners idle startup comparator comparator-adder-mc mc int1-mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
 
 # the simulated core is the drawn one, so every transistor run needs its extraction
 EXTRACTED := build/extracted/begam_adder.spice build/extracted/begam_comparator.spice
@@ -28,6 +28,11 @@ startup: $(EXTRACTED)
 comparator: $(EXTRACTED)
 	$(SIM) comparator --corner slow --out build/comparator
 	for corner in tt slow fast; do $(SIM) comparator_adder --corner $$corner --out build/comparator_adder-$$corner || exit 1; done
+
+# the quantizer through the real adder with 40 fixed-seed mismatch samples at fast, where the
+# adder's output common mode shifts most; outside CI (threshold_error_adder, 60 mV)
+comparator-adder-mc: $(EXTRACTED)
+	$(SIM) comparator_adder --corner fast --samples 40 -j 3 --out build/comparator_adder-mc-fast
 
 # 40 fixed-seed mismatch samples of both comparators and the ladder, slow, 1.14 V, 0 and 85 C
 mc: $(EXTRACTED)

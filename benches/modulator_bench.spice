@@ -1,24 +1,6 @@
-* begam modulator bench circuit, shared by the modulator and idle decks
-.include benches/phases.spice
-.include netlist/begam_modulator.spice
+* begam modulator bench circuit at a DC input, shared by the modulator, idle and agreement decks
+.include benches/modulator_core.spice
 
-* supplies and references
-Vdd  vdd  0 {vdd}
-Vddd vddd 0 {vddd}
-Vcm  vcms 0 {vdd/2}
-Rcm  vcms vcm 1k
-
-* input, 1 kOhm per side
+* input at DC: level is the differential input in FS
 Vip ips 0 {vdd/2 + level*vdd/2}
 Vin ins 0 {vdd/2 - level*vdd/2}
-Rip ips inp 1k
-Rin ins inn 1k
-
-Xphases p1 p1d p2 p2d p2r vddd 0 bench_phases
-Xdut inp inn vcm p1 p1d p2 p2d p2r code_du code_dd vdd vddd 0 begam_modulator
-
-* a 100 GOhm shunt on every node gives the floating switched-cap nodes a DC path for the operating point
-.option rshunt=1e11
-* start the integrators' floating plates at VCM, as they are in steady state
-.ic v(xdut.xint1.xp)={vdd/2} v(xdut.xint1.xn)={vdd/2} v(xdut.xint1.cip)={vdd/2} v(xdut.xint1.cin)={vdd/2}
-+ v(xdut.xint2.xp)={vdd/2} v(xdut.xint2.xn)={vdd/2} v(xdut.xint2.cip)={vdd/2} v(xdut.xint2.cin)={vdd/2}
