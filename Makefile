@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test typ corners idle startup comparator comparator-adder-mc mc int1-mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
+.PHONY: tone tone-doc test typ corners idle startup comparator comparator-adder-mc mc int1-mc steps blocks crossings layout layout-draw layout-png decim model sndr budget datasheet
 
 # the simulated core is the drawn one, so every transistor run needs its extraction
 EXTRACTED := build/extracted/begam_adder.spice build/extracted/begam_comparator.spice
@@ -94,6 +94,20 @@ $(PARAMS):
 
 sndr: $(PARAMS)
 	$(PYTHON) -m begam.model $(PARAMS) --levels=-20,-6,-3
+
+# a coherent 2.5 kHz tone (bin 4 of 4096 clocks after 32 of warm-up) through the whole modulator on
+# transistors with the extracted core, then the model on the same corner's parameters beside it;
+# outside CI, one core, about 2.5 h at tt and 3.5 h at slow
+LEVEL ?= -3
+TONE := build/tone/$(CORNER)_$(LEVEL)dBFS
+tone: $(EXTRACTED)
+	rm -rf $(TONE)
+	$(SIM) tone --corner $(CORNER) --at dbfs=$(LEVEL) -j 1 --out $(TONE)
+	$(PYTHON) -m begam.tone_report $(TONE)
+
+# doc/tone.md from every run folder in build/tone
+tone-doc:
+	$(PYTHON) -m begam.tone_doc build/tone doc/tone.md
 
 # the error budget at slow, written to doc/budget.md
 budget: $(EXTRACTED)

@@ -39,10 +39,11 @@ def build(params, folder):
 
 
 def run(image, folder, name, amplitude=0.0, level=0.0, clocks=CLOCKS, warmup=WARMUP,
-        noise=True, seed=SEED, start=None, states=False, phase=0.0):
+        noise=True, seed=SEED, start=None, states=False, phase=0.0, tone_hz=TONE_HZ):
     """One model run. Returns the codes and, if asked, the x1, x2 and y of each clock."""
     codes_path = os.path.join(folder, f"{name}.codes")
     arguments = ["vvp", "-n", image, f"+amplitude={amplitude:.12g}", f"+level={level:.12g}", f"+phase={phase:.12g}",
+                 f"+tone={tone_hz:.12g}",
                  f"+clocks={clocks}", f"+warmup={warmup}", f"+seed={seed}",
                  f"+noise={1 if noise else 0}", f"+codes={codes_path}"]
     if start is not None:

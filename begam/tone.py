@@ -26,6 +26,8 @@ WARMUP = 32
 TONE_BIN = 4
 # the code of clock k is read at k T + READ_AT, late in p2, as the modulator deck reads it
 READ_AT = 300e-9
+# the input is sampled at the end of p1, 170 ns into the clock (benches/phases.spice)
+SAMPLE_AT = 170e-9
 # one core for up to seven hours: a 4128-clock tone at slow takes about 3.5 h
 TIMEOUT_S = 7 * 3600
 
@@ -121,6 +123,18 @@ def transistor_run(folder, env, dbfs, clocks, warmup):
     return codes
 
 
+def commit():
+    """The commit that the run is made from, with '+modified' if the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=params.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=params.ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git checkout)"
+    return head + ("+modified" if status else "")
+
+
 def main(argv):
     try:
         env = params.environment()
@@ -130,6 +144,8 @@ def main(argv):
         if clocks <= 0 or clocks % 2 or warmup < 0:
             raise params.RunError(f"clocks {clocks} must be even and positive, warmup {warmup} not negative")
         folder = env["SIGNOFF_DIR"]
+        with open(os.path.join(folder, "tone.commit"), "w") as handle:
+            handle.write(commit() + "\n")
         codes = transistor_run(os.path.join(folder, "transistors"), env, dbfs, clocks, warmup)
         write_codes(os.path.join(folder, "tone.codes"), codes)
         with open(os.path.join(folder, "tone.setting"), "w") as handle:
