@@ -1,0 +1,184 @@
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+from begam import model, params, tone, tone_doc, tone_report
+
+VDD = 1.14
+
+
+def code_table(codes, warmup, step=1e-9):
+    """A wrdata table on a 1 ns grid whose code lines hold each clock's code through the clock."""
+    time = np.arange(0, (warmup + len(codes) + 1) * tone.PERIOD, step)
+    clock = np.minimum((time // tone.PERIOD).astype(int) - warmup, len(codes) - 1)
+    padded = np.where(clock >= 0, np.asarray(codes)[np.clip(clock, 0, None)], 0)
+    du = np.where(padded == 1, VDD, 0.0)
+    dd = np.where(padded == -1, VDD, 0.0)
+    return np.column_stack([time, du, time, dd])
+
+
+def test_sample_codes_reads_each_clock():
+    codes = [1, 0, -1, -1, 0, 1, 1, 0]
+    table = code_table(codes, warmup=3)
+    assert list(tone.sample_codes(table, VDD, len(codes), 3)) == codes
+
+
+def test_sample_codes_refuses_a_line_between_the_rails():
+    table = code_table([1, 0, -1, 0], warmup=0)
+    table[:, 1] = np.where(table[:, 0] > 2.5 * tone.PERIOD, VDD / 2, table[:, 1])
+    with pytest.raises(params.RunError, match="between the rails at clock 2"):
+        tone.sample_codes(table, VDD, 4, 0)
+
+
+def test_sample_codes_refuses_both_lines_high():
+    table = code_table([1, 0, -1, 0], warmup=0)
+    table[:, 3] = VDD
+    with pytest.raises(params.RunError, match="both high"):
+        tone.sample_codes(table, VDD, 4, 0)
+
+
+def test_sample_codes_refuses_a_short_table():
+    table = code_table([1, 0, -1, 0], warmup=0)
+    with pytest.raises(params.RunError, match="does not reach"):
+        tone.sample_codes(table, VDD, 8, 0)
+
+
+def test_figures_known_answer():
+    # a 0.5 FS tone at bin 4, its third harmonic 40 dB down and one in-band tone 60 dB down at
+    # bin 31, whose lobe touches no harmonic's: SNDR 39.96 dB, SNR 60 dB, HD3 -40 dBc
+    n = 4096
+    k = np.arange(n)
+    record = (0.5 * np.cos(2 * np.pi * 4 * k / n) + 0.005 * np.cos(2 * np.pi * 12 * k / n)
+              + 0.0005 * np.cos(2 * np.pi * 31 * k / n))
+    result = tone_report.figures(record, tone.tone_hz(n))
+    assert result["sndr_db"] == pytest.approx(10 * math.log10(0.125 / (1.25e-5 + 1.25e-7)), abs=1e-6)
+    assert result["snr_db"] == pytest.approx(60.0, abs=1e-6)
+    assert result["harmonics_dbc"][3] == pytest.approx(-40.0, abs=1e-6)
+    assert sorted(result["harmonics_dbc"]) == [2, 3, 4, 5, 6, 7]
+
+
+def test_figures_code_shares():
+    codes = np.array([1] * 1024 + [0] * 2048 + [-1] * 1024)
+    codes[::7] = 0
+    result = tone_report.figures(np.roll(codes, 3), tone.tone_hz(4096))
+    assert result["share_du_pct"] + result["share_dn_pct"] + result["share_dd_pct"] == pytest.approx(100)
+    assert result["share_du_pct"] == pytest.approx(100 * np.mean(codes == 1))
+
+
+def write_setting(folder, text):
+    with open(os.path.join(folder, "tone.setting"), "w") as handle:
+        handle.write(text)
+
+
+def test_read_setting_known_answer(tmp_path):
+    write_setting(tmp_path, "corner = slow\ndbfs = -20\nclocks = 4096\nwarmup = 32\ntone_hz = 2500\n")
+    setting = tone_report.read_setting(str(tmp_path))
+    assert setting == {"corner": "slow", "dbfs": -20.0, "clocks": 4096, "warmup": 32, "tone_hz": 2500.0}
+
+
+@pytest.mark.parametrize("text", ["corner = slow\ndbfs = -3\nclocks = 4096\nwarmup = 32\n",
+                                  "corner = slow\ndbfs -3\nclocks = 4096\nwarmup = 32\ntone_hz = 2500\n"])
+def test_read_setting_refuses_a_missing_or_garbled_line(tmp_path, text):
+    write_setting(tmp_path, text)
+    with pytest.raises(tone_report.ReportError):
+        tone_report.read_setting(str(tmp_path))
+
+
+def test_aligned_phase_is_the_phase_at_the_first_sample():
+    setting = {"warmup": 32, "tone_hz": 2500.0}
+    t = 32 * tone.PERIOD + tone.SAMPLE_AT
+    assert tone_report.aligned_phase(setting) == pytest.approx(2 * math.pi * 2500.0 * t)
+    assert tone_report.phases(setting, 4)[1] == pytest.approx(tone_report.aligned_phase(setting) + math.pi / 2)
+
+
+def test_variant_changes_one_parameter(tmp_path):
+    source = tmp_path / "p.svh"
+    source.write_text("localparam real LEAK1 = 0.999;\nlocalparam real LEAK2 = 0.998;\n")
+    value = tone_report.variant(str(source), str(tmp_path / "v.svh"), "LEAK2", lambda v: 1 - 2 * (1 - v))
+    assert value == pytest.approx(0.996)
+    assert (tmp_path / "v.svh").read_text() == "localparam real LEAK1 = 0.999;\nlocalparam real LEAK2 = 0.996;\n"
+    with pytest.raises(tone_report.ReportError):
+        tone_report.variant(str(source), str(tmp_path / "w.svh"), "TH_HIGH", lambda v: v / 2)
+
+
+def test_outside_needs_every_run_outside():
+    band = {name: (0.0, 1.0) for name in tone_report.FIGURES}
+    runs = [{name: 0.5 for name in tone_report.FIGURES}, {name: 0.5 for name in tone_report.FIGURES}]
+    runs[0]["sndr_db"] = runs[1]["sndr_db"] = 2.0
+    runs[0]["snr_db"] = 2.0
+    runs[0]["share_dn_pct"] = -1.0
+    runs[1]["share_dn_pct"] = 3.0
+    assert tone_report.outside(runs, band) == ["sndr_db", "share_dn_pct"]
+
+
+def make_run(root, name, run_name, files):
+    run = os.path.join(root, name, "spec", "tone", run_name)
+    os.makedirs(os.path.join(run, "transistors"))
+    for path, text in files.items():
+        with open(os.path.join(run, path), "w") as handle:
+            handle.write(text)
+    return run
+
+
+def test_tone_doc_gives_where_a_run_stopped(tmp_path):
+    make_run(str(tmp_path), "slow_-20dBFS", "slow_dbfs_-20.0", {
+        "tone.commit": "abc1234\n",
+        "command.log": "tone failed: the tone run stopped in x: doAnalyses: TRAN:  Timestep too small\n",
+        "transistors/run.log": " Reference value :  1.0e-07 Reference value :  1.46e-04\n"})
+    entries = tone_doc.runs(str(tmp_path))
+    assert entries[0]["status"] == "stopped"
+    text = tone_doc.document(entries, "build/tone")
+    assert text.startswith("<!-- Generated by begam/tone_doc.py")
+    assert "make tone CORNER=slow LEVEL=-20" in text and "abc1234" in text
+    assert "146.0 us, clock 373" in text
+
+
+def test_tone_doc_gives_the_figures_of_a_finished_run(tmp_path):
+    figures = {"sndr_db": 70.0, "snr_db": 72.0, "amplitude_fs": 0.7, "harmonics_dbc": {"2": -80.0, "3": -70.0},
+               "share_du_pct": 26.0, "share_dn_pct": 48.0, "share_dd_pct": 26.0}
+    band = {name: [60.0, 80.0] for name in ("sndr_db", "snr_db")}
+    band.update({name: [20.0, 30.0] for name in ("share_du_pct", "share_dd_pct")})
+    band["share_dn_pct"] = [49.0, 50.0]
+    result = {"setting": {"corner": "tt", "dbfs": -3.0, "clocks": 4096, "warmup": 32, "tone_hz": 2500.0},
+              "transistors": figures, "model_aligned": figures, "model_spread": band,
+              "transistors_within": {"sndr_db": True, "snr_db": True, "share_du_pct": True,
+                                     "share_dn_pct": False, "share_dd_pct": True},
+              "wrong_models": {"th_high_halved": {"spread": band, "outside": ["share_dn_pct"]},
+                               "leak2_doubled": {"spread": band, "outside": []}}}
+    make_run(str(tmp_path), "tt_-3dBFS", "tt_dbfs_-3.0", {"tone.commit": "abc1234\n",
+                                                         "tone.json": json.dumps(result)})
+    text = tone_doc.document(tone_doc.runs(str(tmp_path)), "build/tone")
+    assert "| DN share (%) | 48.00 | 48.00 | 49.00 .. 50.00 | NO (miss) |" in text
+    assert "- tt, -3 dBFS: DN share (%) outside the model's spread." in text
+    assert "Wrong model th_high_halved: every phase lands outside the model's spread in DN share (%)" in text
+    assert "Wrong model leak2_doubled: inside" in text
+
+
+def test_tone_doc_fails_without_runs(tmp_path):
+    with pytest.raises(tone_doc.DocError):
+        tone_doc.runs(str(tmp_path))
+
+
+def test_report_holds_the_model_own_codes_within_its_spread(tmp_path):
+    # the aligned model run fed back as the transistor record: equal to the aligned model, inside
+    # the spread in every figure, and the halved threshold lands outside it
+    values = {"B": 0.5, "A2": 0.5, "LEAK1": 0.999, "LEAK2": 0.999, "GAIN_U": 1 / 3, "GAIN_X1": 2 / 3,
+              "GAIN_X2": 4 / 3, "STROBE": 0.0, "ADDER_OFF": 0.0, "INT1_OFF": 0.0,
+              "TH_HIGH": 1 / 6, "TH_LOW": -1 / 6, "NOISE_RMS": 0.0, "X1_LIMIT": 1e9, "X2_LIMIT": 1e9}
+    folder = str(tmp_path)
+    params.write_parameters(os.path.join(folder, "begam_params.svh"), values, {},
+                            {"SIGNOFF_CORNER": "test", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "0"})
+    write_setting(folder, "corner = test\ndbfs = -3\nclocks = 4096\nwarmup = 32\ntone_hz = 2500\n")
+    setting = tone_report.read_setting(folder)
+    image = model.build(os.path.join(folder, "begam_params.svh"), os.path.join(folder, "own"))
+    codes, _ = model.run(image, os.path.join(folder, "own"), "own", amplitude=10 ** (-3 / 20), clocks=4096,
+                         warmup=tone_report.MODEL_WARMUP, noise=False,
+                         phase=tone_report.aligned_phase(setting), tone_hz=2500.0)
+    tone.write_codes(os.path.join(folder, "tone.codes"), codes)
+    result = tone_report.report(folder)
+    assert result["transistors"] == result["model_aligned"]
+    assert all(result["transistors_within"].values())
+    assert result["wrong_models"]["th_high_halved"]["outside"]
