@@ -10,45 +10,50 @@ PYTHON_EXE ?= python3
 # the simulated core is the drawn one, so every transistor run needs its extraction
 EXTRACTED := build/extracted/begam_adder.spice build/extracted/begam_comparator.spice
 
+# $(call sim,BENCH AND OPTIONS,OUT): signoff sim into OUT, with a line as each of its runs ends
+# (signoff sim itself prints when the last one is done)
+COMMA := ,
+sim = $(PYTHON) scripts/watch.py $(2) -- $(SIM) $(1) --out $(2)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 typ: $(EXTRACTED)
-	$(SIM) modulator --corner tt --out build/typ
+	$(call sim,modulator --corner tt,build/typ)
 
 corners: $(EXTRACTED)
-	for corner in tt slow fast; do $(SIM) modulator --corner $$corner --out build/corners-$$corner || exit 1; done
+	for corner in tt slow fast; do $(call sim,modulator --corner $$corner,build/corners-$$corner) || exit 1; done
 
 idle: $(EXTRACTED)
-	$(SIM) idle --corner tt --out build/idle
+	$(call sim,idle --corner tt,build/idle)
 
 startup: $(EXTRACTED)
-	for corner in tt slow fast; do $(SIM) startup --corner $$corner --out build/startup-$$corner || exit 1; done
+	for corner in tt slow fast; do $(call sim,startup --corner $$corner,build/startup-$$corner) || exit 1; done
 
 comparator: $(EXTRACTED)
-	$(SIM) comparator --corner slow --out build/comparator
-	for corner in tt slow fast; do $(SIM) comparator_adder --corner $$corner --out build/comparator_adder-$$corner || exit 1; done
+	$(call sim,comparator --corner slow,build/comparator)
+	for corner in tt slow fast; do $(call sim,comparator_adder --corner $$corner,build/comparator_adder-$$corner) || exit 1; done
 
 # the quantizer through the real adder with 40 fixed-seed mismatch samples at fast, where the
 # adder's output common mode shifts most; outside CI (threshold_error_adder, 60 mV)
 comparator-adder-mc: $(EXTRACTED)
-	$(SIM) comparator_adder --corner fast --samples 40 -j 3 --out build/comparator_adder-mc-fast
+	$(call sim,comparator_adder --corner fast --samples 40 -j 3,build/comparator_adder-mc-fast)
 
 # 40 fixed-seed mismatch samples of both comparators and the ladder, slow, 1.14 V, 0 and 85 C
 mc: $(EXTRACTED)
-	$(SIM) comparator --corner slow --samples 40 --at temp=0,85 -j 8 --out build/mc
+	$(call sim,comparator --corner slow --samples 40 --at temp=0$(COMMA)85 -j 8,build/mc)
 
 steps: $(EXTRACTED)
 	for bench in int1_step int2_step adder_step; do \
-	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner --out build/$$bench-$$corner || exit 1; done; \
+	  for corner in tt slow fast; do $(call sim,$$bench --corner $$corner,build/$$bench-$$corner) || exit 1; done; \
 	done
 
 blocks: $(EXTRACTED)
-	for bench in clocks dac; do $(SIM) $$bench --corner slow --out build/$$bench || exit 1; done
+	for bench in clocks dac; do $(call sim,$$bench --corner slow,build/$$bench) || exit 1; done
 
 # int1's residual offset (drift_fs) over 40 fixed-seed mismatch samples at slow, outside CI
 int1-mc: $(EXTRACTED)
-	$(SIM) int1_step --corner slow --samples 40 -j 8 --out build/int1-mc
+	$(call sim,int1_step --corner slow --samples 40 -j 8,build/int1-mc)
 
 # each block's shortest bench once at the five crossings, outside CI; writes doc/crossings.md
 crossings:
@@ -78,18 +83,22 @@ layout-png: layout
 # the sinc3 decimator's self-checking testbench in Icarus, then the stock OpenROAD flow
 decim:
 	$(SIM) decim_bench --corner tt --out build/decim
+	@echo "decim: the Icarus testbench has ended; the OpenROAD flow runs next"
 	$(SIM) decim_flow --corner tt --out build/decim_flow
 
 # the model's parameter file of one corner, from block runs on the netlist under test
 CORNER ?= slow
 PARAMS := build/model/$(CORNER)/begam_params.svh
 model: $(EXTRACTED)
-	$(SIM) model_params --corner $(CORNER) --out build/model-run-$(CORNER)
+	$(call sim,model_params --corner $(CORNER),build/model-run-$(CORNER))
 	mkdir -p build/model/$(CORNER)
 	cp build/model-run-$(CORNER)/spec/model_params/$(CORNER)/begam_params.svh $(PARAMS)
 
-# a coherent 2.5 kHz tone through the model, SNDR from a Hann-windowed FFT
-$(PARAMS):
+# a coherent 2.5 kHz tone through the model, SNDR from a Hann-windowed FFT; the parameter file is
+# made again only when a cell, netlist, bench or the parameter code is newer than it
+PARAMS_INPUTS := $(wildcard cells/*.spice netlist/*.spice benches/*.sp benches/*.sp.in benches/*.spice) \
+  begam/params.py signoff/begam.toml $(EXTRACTED)
+$(PARAMS): $(PARAMS_INPUTS)
 	$(MAKE) model CORNER=$(CORNER)
 
 sndr: $(PARAMS)
@@ -102,7 +111,7 @@ LEVEL ?= -3
 TONE := build/tone/$(CORNER)_$(LEVEL)dBFS
 tone: $(EXTRACTED)
 	rm -rf $(TONE)
-	$(SIM) tone --corner $(CORNER) --at dbfs=$(LEVEL) -j 1 --out $(TONE)
+	$(call sim,tone --corner $(CORNER) --at dbfs=$(LEVEL) -j 1,$(TONE))
 	$(PYTHON) -m begam.tone_report $(TONE)
 
 # doc/tone.md from every run folder in build/tone
@@ -111,15 +120,16 @@ tone-doc:
 
 # the error budget at slow, written to doc/budget.md
 budget: $(EXTRACTED)
-	$(SIM) budget --corner slow --out build/budget
+	$(call sim,budget --corner slow,build/budget)
 	cp build/budget/spec/budget/slow/budget.md doc/budget.md
 
 # doc/datasheet.md from the last signoff run in build/signoff/begam, a power run and the model at slow
-# (needs matplotlib and the drawn core from make layout)
+# (needs matplotlib and the drawn core from make layout); its inputs are checked before any run
 datasheet: $(EXTRACTED)
-	@test -f build/signoff/begam/spec/table.md || { echo "make datasheet reads the last run of signoff/begam.toml: run 'signoff run signoff/begam.toml' first"; exit 1; }
-	$(SIM) power --corner tt --out build/power
-	$(MAKE) model CORNER=slow
+	$(PYTHON) -m begam.datasheet --check
+	@$(PYTHON_EXE) -c "import klayout.lay" || { echo "make datasheet: $(PYTHON_EXE) has no klayout module: run '$(PYTHON_EXE) -m pip install klayout'"; exit 1; }
+	$(call sim,power --corner tt,build/power)
+	$(MAKE) build/model/slow/begam_params.svh CORNER=slow
 	$(PYTHON_EXE) scripts/layout_png.py doc/begam_core.png build/layout/begam_adder.gds \
 	  build/layout/begam_comparator.gds build/layout/begam_comparator.gds
 	$(PYTHON) -m begam.datasheet --spec build/signoff/begam --power build/power/spec/power/tt/run.log \

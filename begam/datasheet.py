@@ -190,6 +190,34 @@ def plot_sweep(params, folder, path):
     return dict(zip(LEVELS_DBFS, figures))
 
 
+def check_inputs(arguments):
+    """Every input of the datasheet that no step of make datasheet makes, with the command that does.
+
+    Runs nothing, so a missing input stops make datasheet before its power and model runs.
+    """
+    whole = "run 'signoff run signoff/begam.toml' whole, without --only (it writes build/signoff/begam)"
+    missing = []
+    try:
+        table = read_table(arguments.spec)
+        limits, _ = read_limits()
+        absent = [name for name, spec in limits.items() if spec.get("about", "") not in table]
+        if absent:
+            missing.append(f"the sign-off table has no {', '.join(absent)}: {whole}")
+        run_counts(arguments.spec)
+        run_label(arguments.spec)
+        dead_band(arguments.spec)
+    except (OSError, ValueError, KeyError) as error:
+        missing.append(f"{error}: {whole}")
+    for gds in ("build/layout/begam_adder.gds", "build/layout/begam_comparator.gds"):
+        if not os.path.isfile(os.path.join(ROOT, gds)):
+            missing.append(f"no {gds}: run 'make layout'")
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        missing.append(f"{sys.executable} has no matplotlib: run '{sys.executable} -m pip install matplotlib'")
+    return missing
+
+
 def write(arguments):
     limits, corners = read_limits()
     table = read_table(arguments.spec)
@@ -288,7 +316,13 @@ def main(argv):
     parser.add_argument("--power", default="build/power/spec/power/tt/run.log")
     parser.add_argument("--params", default="build/model/slow/begam_params.svh")
     parser.add_argument("--work", default="build/datasheet")
+    parser.add_argument("--check", action="store_true", help="check the inputs that no step makes, and stop")
     arguments = parser.parse_args(argv[1:])
+    if arguments.check:
+        missing = check_inputs(arguments)
+        for line in missing:
+            print(f"begam.datasheet: {line}", file=sys.stderr)
+        return 1 if missing else 0
     try:
         write(arguments)
     except (OSError, ValueError, KeyError, model.ModelError) as error:
