@@ -94,6 +94,10 @@ def run_entry(folder):
         entry["why"] = "the transistor run ended; the report (begam.tone_report) has not been run"
         return entry
     why = stop_line(read_text(os.path.join(run, "command.log")), run_log)
+    signal = re.search(r"ngspice exit -(\d+)", why or "")
+    if signal:
+        why += (f" (ngspice was ended by signal {signal.group(1)}, from outside the run: the solver did not "
+                "stop it)")
     entry["status"] = "stopped" if why else "unfinished"
     entry["why"] = why or "no codes and no failure line: the run was still going or was cut off"
     return entry
