@@ -53,13 +53,14 @@ def last_time(run_log):
 
 
 def stop_line(command_log, run_log):
-    """Why a run has no codes: the tone command's failure line, else the solver's own line."""
+    """Why a run has no codes: the solver's own line, else the tone command's failure line."""
+    match = re.search(r"(doAnalyses:.*timestep too small.*)$", run_log or "", re.M | re.I)
+    if match:
+        return "ngspice: " + match.group(1).strip()
     for line in (command_log or "").splitlines():
         if line.startswith("tone failed:"):
-            return line[len("tone failed:"):].strip()
-    match = re.search(r"^.*(timestep too small|simulation\(s\) aborted).*$", run_log or "", re.M)
-    if match:
-        return match.group(0).strip()
+            # the run folder's absolute path says nothing in a document
+            return re.sub(r" in /\S+:", ":", line[len("tone failed:"):].strip())
     return None
 
 
@@ -154,7 +155,7 @@ def done_lines(entry):
 
 
 def stopped_lines(entry):
-    out = [f"No figures: {entry['status']}. {entry['why']}."]
+    out = [f"No figures ({entry['status']}): {entry['why']}."]
     reached = entry.get("reached_s")
     if reached is not None:
         out.append(f"The transient last reached {reached * 1e6:.1f} us, clock {int(reached / tone.PERIOD)}.")

@@ -141,9 +141,9 @@ Landing of the whole specification
      - yes
    * - R3. The transistor modulator could not run a tone: every 2.5 kHz tone run stopped with "timestep too small" at vcm a few ns after the strobe
      - major
-     - The stops were traced to the truncation check's 10 fC charge floor, which never limited a step on the comparators' nodes while they regenerated (doc/failures.md, Simulation time); the modulator-level decks set chgtol 1e-16. With it, a coherent 2.5 kHz tone at -3 dBFS at slow (2048 clocks after 16 of warm-up, the modulator deck with sine inputs on a copy of this landing's slow run folder, outside CI) ran whole on the extracted core in 6290 s of analysis: DU 26.7 %, DN 46.7 %, DD 26.7 % of the codes, fundamental 0.708 FS. Its tone lies in bin 2, inside begam.sndr's DC exclusion, so no SNDR is read from it. The 4096-clock tones, make tone and the comparison with the model are open
-     - a tone deck and make target, outside CI
-     - partly
+     - The stops were traced to the truncation check's 10 fC charge floor, which never limited a step on the comparators' nodes while they regenerated (doc/failures.md, Simulation time); the modulator-level decks set chgtol 1e-16. With it, a coherent 2.5 kHz tone at -3 dBFS at slow (2048 clocks after 16 of warm-up, the modulator deck with sine inputs on a copy of this landing's slow run folder, outside CI) ran whole on the extracted core in 6290 s of analysis: DU 26.7 %, DN 46.7 %, DD 26.7 % of the codes, fundamental 0.708 FS. Its tone lies in bin 2, inside begam.sndr's DC exclusion, so no SNDR is read from it. make tone now runs the 4096-clock tone (benches/tone.sp, begam/tone.py) and begam.tone_report sets it beside the noise-off model on the same run's parameters, over the model's spread across 16 tone phases; make tone-doc writes doc/tone.md. The first 4096-clock tone at slow, -3 dBFS stopped at clock 731, 4.2 ns after the strobe, the same signature as before; a repeat that kept every node showed that p2 rises 1.3 ns after the strobe, before either comparator at slow has decided, so the DAC starts p2 on the previous clock's code and must switch when the decision lands (doc/failures.md, The tone beside the model). That DAC timing is the open mend; the tt and slow -20 dBFS tones were ended from outside and have no figures. A doubled int2 leak stays inside the model's own spread; its leak is measured by int2_retention instead
+     - make tone, make tone-doc, tests/test_tone.py; outside CI
+     - partly: no transistor tone has figures yet
    * - R4. Slips in the measurement code passed every test
      - major
      - Known-answer tests for each slip found, each seen to fail on a copy with the slip: INT1 step input halved and the LEAK2 or kT/C slips (tests/test_params.py), thresholds divided by 2 VDD (test_params, both orders), the agreement difference taken as a sum (tests/test_agreement.py), the start-up read on the other phase edge (tests/test_startup.py, a common mode that flips each phase), int1's DD edge taken as falling (tests/test_steps.py)
@@ -151,8 +151,8 @@ Landing of the whole specification
      - yes
    * - R5. make typ failed before make layout, make sndr reran make model, make datasheet failed late
      - major
-     - Every transistor target needs the extracted core and makes it, sndr reuses the parameter file, datasheet checks its sign-off table first
-     - the Makefile
+     - Every transistor target needs the extracted core and makes it. Each signoff sim of a target runs under scripts/watch.py, which prints a line as each ngspice run under its folder ends (signoff sim prints only when its last run is done). The parameter file of make sndr depends on the cells, netlists, benches, begam/params.py and the extraction, so it is reused while it is newer than all of them. make datasheet first runs `python3 -m begam.datasheet --check`, which runs nothing and names the command for each missing input (a whole sign-off run with every row in its table, the drawn GDS, matplotlib, KLayout's module)
+     - the Makefile; tests/test_watch.py; a fresh clone ran make typ, then make test
      - yes
    * - R6. The loop had a dead zone: at slow the model gave zero codes for DC inputs up to 3e-4 FS
      - major
@@ -176,9 +176,9 @@ Landing of the whole specification
      - partly; the adder and crossing notes are not rerun
    * - R10. The clock bench loaded each phase with 1 fF per um of gate; comparator mismatch and the adder's common-mode shift were never combined; the int1 noise deck left out the common-mode caps
      - minor
-     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The int1 noise deck puts both common-mode caps on the summing node: at slow its output noise moved from 9.26e-9 to 9.20e-9 V^2, since the added capacitance narrows the band as much as it raises the noise gain (the deck run alone on the slow netlist of this landing). Comparator mismatch at fast through the adder is open
-     - clocks bench; model_sndr's int1_noise run
-     - partly
+     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The int1 noise deck puts both common-mode caps on the summing node: at slow its output noise moved from 9.26e-9 to 9.20e-9 V^2, since the added capacitance narrows the band as much as it raises the noise gain (the deck run alone on the slow netlist of this landing). Comparator mismatch at fast through the adder reached 65.5 mV over 40 samples; the ladder's taps are now 7.9 % wider than VDD/6, which brings it to 50.6 mV and the comparators' own 80 samples at slow to 51.5 mV, and the case is the own row threshold_error_adder_mismatch
+     - clocks bench; model_sndr's int1_noise run; threshold_error_adder_mismatch (40 samples at fast, in CI)
+     - yes
    * - R11. The datasheet lacked the decimator's response, the clock and analog interfaces, power with the decimator, area and a figure of merit
      - minor
      - open

@@ -82,6 +82,7 @@ A run that saved every node up to that stop showed the cause. Both comparators w
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
 - At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample). It has since moved to reltol 2e-4, still first order (Simulation time).
 - The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
+- Quantizer through the adder, with mismatch at fast: the 40 fixed-seed samples of comparator_adder at fast reached 65.5 mV against the 60 mV row (`make comparator-adder-mc`, the tree of b283cc1), 19.1 mV the best. Without mismatch the adder-driven thresholds lay 11 to 32 mV inward at fast, 6 to 22 mV at tt and 2 to 7 mV at slow, and the comparators alone 4.5, 8.5 and 13.5 mV inward at slow, tt and fast (`signoff sim signoff/begam.toml comparator --corner tt,slow,fast --samples 0`): the tap difference reaches the latch a few per cent short, more at the fast corner. The ladder's two middle segments are 29.6 um instead of 27, so its taps sit 7.9 % wider than VDD/6. The same 40 samples then gave at most 50.6 mV, and the comparators' 80 samples at slow, 0 and 85 C at most 51.5 mV against 35.5 mV before (`signoff sim signoff/begam.toml comparator --corner slow`), since at slow they were nearly centred. The case is the own row threshold_error_adder_mismatch.
 
 ## Core layout
 
@@ -107,3 +108,9 @@ A run that saved every node up to that stop showed the cause. Both comparators w
 - `set_timing_derate -early 0.95 -late 1.05` is refused (STA-0110), so the timing script gives the two derates in two commands. In a fresh OpenROAD session without the platform's setRC.tcl, estimated wires had no capacitance (EST-0018), so the fallback for a missing SPEF sources it first.
 - In Icarus 13, `$isunknown` on a concatenation returned 1 with every bit known, which added false unknown codes in the decimator testbench. The testbench finds unknowns with a reduction XOR compared against X.
 - The dynamic range (a stretch row) read 66.8 dB at slow against 80 dB in the CI run of b2ac1d0. The integrators leak 3.2 % (int1) and 3.1 % (int2) a period, because the inverter gives only about 33 dB through its offset capacitor, and a leaky loop with a three-level quantizer holds small inputs inside the dead zone: at -60 dBFS the model gives 8.9 dB. With the leaks set to zero and all else as measured, the same sweep gives 76.3 dB of dynamic range and 77.3 dB peak (a model run on the slow parameters, outside CI). With the integrators that keep 0.986 and 0.989 of their state (Integrators lost state at the reset) and the model's leaks taken from their holds, it read 74.2 dB and the peak 76.4 dB (`signoff sim signoff/begam.toml model_sndr --corner slow`), and 73.5 dB and 76.6 dB in the CI run of edb35b0, whose int1 noise deck also takes the common-mode caps.
+
+## The tone beside the model
+
+- The 4096-clock tone at slow, -3 dBFS (`make tone CORNER=slow LEVEL=-3`, commit b283cc1) stopped at 285.723 us, clock 731, 176.6 ns into the clock, with "timestep too small ... trouble with node vcm", although the 2048-clock tone of the previous landing at the same charge tolerance (chgtol 1e-16) ran whole. A repeat of the same deck from t = 0 that kept every node from 284 us stopped at the same time point, so the stop is set by the circuit's state and not by chance. At that clock p1 fell at 170.9 ns, p1d (the strobe) at 172.4 ns and p2 rose at 173.7 ns, 1.3 ns after the strobe. Both comparators were still regenerating 4 ns after the strobe (A's on at 0.51 V, B's op at 0.80 V and on at 0.52 V, with the adder's output 12 mV from zero, far from either threshold), while the decoder had already selected DD at 174.1 ns from the SR latches, which still held the previous clock's code: the DAC drove botp to ground and botn to VDD for the first 3 ns of p2 and had to switch to VCM when the decisions landed. The stop falls 4.2 ns after the strobe, as the comparators' output buffers cross mid-rail and just before the latches would move the select to DN; which device's equations fail there is not yet found. So the DAC starts each p2 on the previous clock's code whenever the code changes, because p2 rises before a comparator at slow has decided. The mend is open: the DAC select must wait for the decision (a select gated by the comparators' own done signal, or p2 later after the strobe), then the tone must run again.
+- The tt, -3 dBFS and slow, -20 dBFS tones of the same commit were ended at 586 and 540 us by a kill aimed at the repeat above, which matched every `ngspice -b tone.sp` process of the machine; the solver did not stop them. They are to be run again after the DAC mend.
+- A doubled int2 leak lands inside the noise-off model's spread over 16 tone phases in every figure (SNDR, SNR and the DU, DN and DD shares) at -3 and at -20 dBFS, and so does a leak four times as large; only eight and sixteen times leave it, by SNDR (begam.tone_report's model runs on a slow parameter file of make model, outside CI). At -3 dBFS the phases alone move the SNDR over 74.4 to 79.0 dB and the DN share over 46.6 to 49.9 %, more than a leak of 2.2 % a period moves them, and lag-one pairs of codes and the lowest noise bins did not separate it either. A halved upper threshold lands outside in all three shares. So one noise-off tone record cannot tell a doubled int2 leak from the model; the leak is measured directly by int2_step's hold period (int2_retention) and checked against the dead band by model_sndr.
