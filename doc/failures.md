@@ -82,7 +82,7 @@ A run that saved every node up to that stop showed the cause. Both comparators w
 - The first threshold searches started from the operating point, which is not the state a strobe sees in the modulator, and read a threshold 38 mV off. Each test clock now follows a decided clock.
 - At reltol 1e-3, 8 of 80 mismatch samples stopped with "timestep too small" during regeneration, and the bisection moved thresholds by up to 6 mV. At reltol 1e-4, with Gear or trapezoidal integration, 2 to 4 of 80 still stopped, each time in other samples. The comparator deck now sets reltol 1e-4, a 100 pA current tolerance and first-order integration (maxord 1) for itself, which ran all 80 in CI at about twice the CPU time (50 to 64 s a sample). It has since moved to reltol 2e-4, still first order (Simulation time).
 - The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
-- Quantizer through the adder, with mismatch at fast: the 40 fixed-seed samples of comparator_adder at fast reached 65.5 mV against the 60 mV row (`make comparator-adder-mc`, the tree of b283cc1), 19.1 mV the best. Without mismatch the adder-driven thresholds lay 11 to 32 mV inward at fast, 6 to 22 mV at tt and 2 to 7 mV at slow, and the comparators alone 4.5, 8.5 and 13.5 mV inward at slow, tt and fast (`signoff sim signoff/begam.toml comparator --corner tt,slow,fast --samples 0`): the tap difference reaches the latch a few per cent short, more at the fast corner. The ladder's two middle segments are 29.6 um instead of 27, so its taps sit 7.9 % wider than VDD/6. The same 40 samples then gave at most 50.6 mV, and the comparators' 80 samples at slow, 0 and 85 C at most 51.5 mV against 35.5 mV before (`signoff sim signoff/begam.toml comparator --corner slow`), since at slow they were nearly centred. The case is the own row threshold_error_adder_mismatch.
+- Quantizer through the adder, with mismatch at fast: the 40 fixed-seed samples of comparator_adder at fast reached 65.5 mV against the 60 mV row (`make comparator-adder-mc`, the tree of b283cc1), 19.1 mV the best. Without mismatch the adder-driven thresholds lay 11 to 32 mV inward at fast, 6 to 22 mV at tt and 2 to 7 mV at slow, and the comparators alone 4.5, 8.5 and 13.5 mV inward at slow, tt and fast (`signoff sim signoff/begam.toml comparator --corner tt,slow,fast --samples 0`): the tap difference reaches the latch a few per cent short, more at the fast corner. The ladder's two middle segments are 29.6 um instead of 27, so its taps sit 7.9 % wider than VDD/6. The same 40 samples then gave at most 50.6 mV, and the comparators' 80 samples at slow, 0 and 85 C at most 51.5 mV against 35.5 mV before (`signoff sim signoff/begam.toml comparator --corner slow`), since at slow they were nearly centred. The case is the own row threshold_error_adder_mismatch. With the wider taps the model's thresholds at slow are 0.176 FS, and the planted fault that halves int2's integrating capacitors is no longer caught by peak_sndr: in the CI run of ec79d14 its model peaked at 72.6 dB at -4 dBFS, a lone level between 65.3 dB at -5 and 69.4 dB at -3 dBFS, against 66.4 dB before, while the healthy design fell from 76.6 to 75.9 dB. The fault stays in and is on signoff/pending; a row that reads the doubled a2 directly is to guard it.
 
 ## Core layout
 
