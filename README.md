@@ -15,7 +15,7 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. All three configurations end in SIGNOFF PASS, and signoff/pending, which CI prints, is empty. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam_adder and begam_comparator end in SIGNOFF PASS; begam is not signed off: its last CI run ended in SIGNOFF FAIL on one planted fault, which now stands on signoff/pending (the one row there, which CI prints), so its next run can at best end in SIGNOFF OPEN. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
 
 | Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
