@@ -35,7 +35,7 @@ comparator: $(EXTRACTED)
 	for corner in tt slow fast; do $(call sim,comparator_adder --corner $$corner,build/comparator_adder-$$corner) || exit 1; done
 
 # the quantizer through the real adder with 40 fixed-seed mismatch samples at fast, where the
-# adder's output common mode shifts most; outside CI (threshold_error_adder, 60 mV)
+# adder's output common mode shifts most; CI runs the same samples for threshold_error_adder_mismatch (60 mV)
 comparator-adder-mc: $(EXTRACTED)
 	$(call sim,comparator_adder --corner fast --samples 40 -j 3,build/comparator_adder-mc-fast)
 
@@ -106,7 +106,7 @@ sndr: $(PARAMS)
 
 # a coherent 2.5 kHz tone (bin 4 of 4096 clocks after 32 of warm-up) through the whole modulator on
 # transistors with the extracted core, then the model on the same corner's parameters beside it;
-# outside CI, one core, about 2.5 h at tt and 3.5 h at slow
+# outside CI, one core, about 3 h at tt or slow (the runs of this landing reached clock 1500 at tt in 65 min)
 LEVEL ?= -3
 TONE := build/tone/$(CORNER)_$(LEVEL)dBFS
 tone: $(EXTRACTED)

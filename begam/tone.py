@@ -28,7 +28,7 @@ TONE_BIN = 4
 READ_AT = 300e-9
 # the input is sampled at the end of p1, 170 ns into the clock (benches/phases.spice)
 SAMPLE_AT = 170e-9
-# one core for up to seven hours: a 4128-clock tone at slow takes about 3.5 h
+# one core for up to seven hours: a 4128-clock tone at tt or slow takes about 3 h
 TIMEOUT_S = 7 * 3600
 
 
