@@ -63,7 +63,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 |---|---|---|
 | int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 383 %: its step moves under 0.001 FS, so the retention rows have no value) |
 | int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (31.7 dB at slow) |
-| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | not caught in the CI run of ec79d14: the fault's model peaked at 72.6 dB at -4 dBFS at slow (66.4 dB before the ladder's taps were widened); on signoff/pending |
+| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | int2_gain (own row): int2_step's corrected step gain is 0.923 at tt with the fault (`signoff sim signoff/begam.toml int2_step --corner tt --samples 0` on a patched copy) against 0.45 to 0.55; peak_sndr no longer caught it in the CI run of ec79d14 (the fault's model peaked at 72.6 dB at -4 dBFS at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
 
