@@ -6,6 +6,8 @@
 Vip ips 0 sin({vdd/2}  {amp*vdd/2} {ftone})
 Vin ins 0 sin({vdd/2} {-amp*vdd/2} {ftone})
 
+* KLU: the same 48 codes as Sparse 1.3 at slow -3 dBFS, in 127 s of one core against 136 s
+.options klu
 .tran 1n {tstop} 0 10n
 .control
 * Trapezoidal integration at reltol 1e-3 and a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
