@@ -33,8 +33,12 @@ Xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2r p2rb vdd 0 begam_adder
 Xq yp yn clkc a b vdd 0 begam_quantizer
 
 .control
+* reltol 2e-4 moved the threshold error of the nominal and six mismatch samples at fast by at most
+* 0.02 mV from 1e-4 (48.746 against 48.763 mV the worst); with KLU the nominal took 185 s of one
+* core against 266 s at 1e-4 on Sparse (three decks side by side) and moved by 0.001 mV more
+option klu
 option rshunt=1e12
-option reltol=1e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
+option reltol=2e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
 save v(a) v(b) v(yp) v(yn) v(vdd)
 tran 1n 2n 0 1n uic
 let vddv = v(vdd)[0]
