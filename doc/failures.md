@@ -65,6 +65,8 @@ With the integrators that keep their state (Integrators lost state at the reset)
 
 A run that saved every node up to that stop showed the cause. Both comparators were regenerating, and the last steps grew from 0.19 to 0.52 ns while their latch nodes moved by 0.2 V a step. ngspice's truncation error check allows each capacitor an error of reltol times the larger of its charge and chgtol, and chgtol defaults to 10 fC, so the check never limited a step on the comparators' nodes of a few fF, nor on the extracted core's wiring. With chgtol at 0.1 fC and the default trtol, trapezoidal integration ran the three fast runs and slow at -0.5 FS whole (5 to 7 CPU minutes each, with eight runs sharing the machine). The modulator, idle and agreement decks now set chgtol 1e-16. The same setting then ran a coherent 2.5 kHz tone at -3 dBFS at slow whole, 2048 clocks after 16 of warm-up on the extracted core (6290 s of analysis on one core, a copy of the slow modulator run folder with sine inputs, outside CI), where every earlier tone run had stopped.
 
+The CI run of ec79d14 took 69.4 minutes, 259 CPU minutes of them the 40 comparator_adder samples at fast (reltol 1e-4, first order). At reltol 2e-4 the threshold error of the nominal and six samples at fast moved by at most 0.02 mV (48.746 against 48.763 mV the worst, `signoff sim signoff/begam.toml comparator_adder --corner fast --samples 6 -j 2` at each tolerance), and the nominal took 192 s at 2e-4 and 185 s at 2e-4 on KLU against 266 s at 1e-4, run side by side; the deck now runs at 2e-4 on KLU. The tone deck runs on KLU too: 48 clocks at slow -3 dBFS gave the same codes as Sparse 1.3 in 127 s against 136 s.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
