@@ -176,8 +176,8 @@ Landing of the whole specification
      - partly; the adder and crossing notes are not rerun
    * - R10. The clock bench loaded each phase with 1 fF per um of gate; comparator mismatch and the adder's common-mode shift were never combined; the int1 noise deck left out the common-mode caps
      - minor
-     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The int1 noise deck puts both common-mode caps on the summing node: at slow its output noise moved from 9.26e-9 to 9.20e-9 V^2, since the added capacitance narrows the band as much as it raises the noise gain (the deck run alone on the slow netlist of this landing). Comparator mismatch at fast through the adder reached 65.5 mV over 40 samples; the ladder's taps are now 7.9 % wider than VDD/6, which brings it to 50.6 mV and the comparators' own 80 samples at slow to 51.5 mV, and the case is the own row threshold_error_adder_mismatch. The wider taps left the planted fault int2_integrating_cap_halved uncaught by peak_sndr (72.6 dB at slow in the CI run of ec79d14); it is on signoff/pending until a row reads int2's gain
-     - clocks bench; model_sndr's int1_noise run; threshold_error_adder_mismatch (40 samples at fast, in CI)
+     - The clock bench loads each output with its counted switch gates at 4.25 fF/um. The int1 noise deck puts both common-mode caps on the summing node: at slow its output noise moved from 9.26e-9 to 9.20e-9 V^2, since the added capacitance narrows the band as much as it raises the noise gain (the deck run alone on the slow netlist of this landing). Comparator mismatch at fast through the adder reached 65.5 mV over 40 samples; the ladder's taps are now 7.9 % wider than VDD/6, which brings it to 50.6 mV and the comparators' own 80 samples at slow to 51.5 mV, and the case is the own row threshold_error_adder_mismatch. The wider taps left the planted fault int2_integrating_cap_halved uncaught by peak_sndr (72.6 dB at slow in the CI run of ec79d14); the own row int2_gain, int2_step's step gain corrected for the share kept, now catches it (0.905 to 0.931 against 0.45 to 0.55 in the CI run of dbd34e4, whose 40 samples at fast gave 50.6 mV, at reltol 2e-4)
+     - clocks bench; model_sndr's int1_noise run; threshold_error_adder_mismatch (40 samples at fast, in CI); int2_gain
      - yes
    * - R11. The datasheet lacked the decimator's response, the clock and analog interfaces, power with the decimator, area and a figure of merit
      - minor

@@ -15,7 +15,7 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam_adder and begam_comparator end in SIGNOFF PASS; begam is not signed off: its last CI run ended in SIGNOFF FAIL on one planted fault, which now stands on signoff/pending (the one row there, which CI prints), so its next run can at best end in SIGNOFF OPEN. The figures come from `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam, begam_adder and begam_comparator each ended in SIGNOFF PASS in the CI run of dbd34e4 (below), with signoff/pending empty. The figures come from that run's `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
 
 | Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
@@ -29,25 +29,26 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int2_overshoot | 10 % | 4.8, 6.6 and 4.2 % | tt, slow, fast | extracted adder as load, int2_step; the adder's x1 track couples onto x2 when the bench moves x1 inside int2's integrating phase |
 | int2_cm_overshoot | 10 % | 0.013 % worst | tt, slow, fast | the same runs |
 | adder_overshoot | 10 % | 0.014 %, 0 %, 0.069 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
-| threshold_error | 60 mV | 51.5 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench, `signoff sim signoff/begam.toml comparator --corner slow` on the ladder of ec79d14 (`make mc` runs the same samples) |
-| decision_time | 40 ns | 6.9 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| threshold_error | 60 mV | 51.5 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
+| decision_time | 40 ns | 7.0 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
 | comparator_energy (stretch) | 150 fJ | 189 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
 | adder_cm_error (own row) | 40 mV | 21 to 25 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
 | threshold_error_adder (own row) | 60 mV | 17.2 mV at fast (7 to 32 mV at the three corners before the ladder of ec79d14) | tt, slow, fast | extracted core, comparator_adder bench |
-| threshold_error_adder_mismatch (own row) | 60 mV | 50.6 mV, worst of 40 samples (65.5 mV before the ladder of ec79d14) | fast | the same bench, `make comparator-adder-mc` |
+| threshold_error_adder_mismatch (own row) | 60 mV | 50.6 mV, worst of 40 samples (65.5 mV before the ladder of ec79d14) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
 | threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.011 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
 | int1_retention, int2_retention (own rows) | 0.98 | int1 0.986, 0.986, 0.983; int2 0.989, 0.989, 0.987 | tt, slow, fast | extracted adder as load, int1_step and int2_step, a period held with no input |
+| int2_gain (own row) | 0.45 to 0.55 | 0.475, 0.478, 0.469 | tt, slow, fast | extracted adder as load, int2_step, its step gain corrected for the share kept (a2 = 1/2) |
 | int1_retention_stretch, int2_retention_stretch (own stretch rows) | 0.99 | the same figures, missed | tt, slow, fast | the same runs |
-| peak_sndr | 70 dB | 75.9 dB at -2 dBFS (CI run of ec79d14) | slow | model, parameters from block runs on the extracted core, model_sndr |
-| dynamic_range (stretch) | 80 dB | 72.75 dB, missed (CI run of ec79d14) | slow | the same run; its error budget is in doc/budget.md |
+| peak_sndr | 70 dB | 75.9 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
+| dynamic_range (stretch) | 80 dB | 72.75 dB, missed | slow | the same run; its error budget is in doc/budget.md |
 | model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit ec79d14 (`bash .ci/run` with an empty HOME, ../shared beside it) met all 26 rows of begam, with SIGNOFF PASS for begam_adder and begam_comparator, but SIGNOFF FAIL for begam: the planted fault int2_integrating_cap_halved was no longer caught (above). It exited 1 after 69.4 minutes on 8 cores, with a fresh-clone `make typ` sharing the machine for its first 10 minutes; the 40 samples of threshold_error_adder_mismatch took 259 of its CPU minutes (about 4 a sample alone, 6 with eight at once), so CI is now far over its 30-minute aim until the comparator_adder deck runs at a looser tolerance, as the comparator deck does. The fault is now on signoff/pending; CI has not been run since, so no run has shown that row turn the verdict to SIGNOFF OPEN (a `signoff run --only faults` of the same clone, which first runs the whole clean specification, was stopped before its end for lack of time, and it overwrote the CI run's table). So rows without a named run keep the figures of the CI run of edb35b0, which gave SIGNOFF PASS for begam, begam_adder and begam_comparator with every planted fault caught and exited 0 after 29.3 minutes on 8 cores (159 CPU minutes of ngspice analysis), with one more ngspice run of this project's, at the lowest priority, sharing the machine. The nine modulator runs take 47 of those CPU minutes (about 5 each, trapezoidal integration at reltol 1e-3 with a 0.1 fC charge tolerance), the 80 comparator samples 46 and the three agreement runs 34; the planted faults take 2.4 minutes at the end. CI on a clean clone of 15bda71, whose noise deck left out int1's common-mode caps, was stopped 4 minutes in; the one before it, of 8e9f219, met every row and failed the faults check (doc/failures.md, Integrators lost state at the reset).
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit dbd34e4 (`bash .ci/run` with an empty HOME, ../shared beside it, at nice 10) met all 27 rows of begam, caught every planted fault and gave SIGNOFF PASS for begam, begam_adder and begam_comparator, with signoff/pending empty. Its exit status was not kept, as it ran in the background; the script's status depends only on those three last lines and on finding a bench log, and all held. It took 71.5 minutes on 8 cores, sharing the machine throughout with the three transistor tones of make tone (one core each, at normal priority), and 517 CPU minutes of ngspice analysis: 238 of them the 40 comparator_adder samples at fast, 91 the nine modulator runs and 83 the 80 comparator samples. So CI is still far over its 30-minute aim: the comparator_adder deck now runs at reltol 2e-4 on KLU, which took 185 s of one core for its nominal run against 266 s at 1e-4 (doc/failures.md, Simulation time), but with eleven runs on eight cores each sample took about 6 CPU minutes. The CI run of ec79d14 took 69.4 minutes and ended in SIGNOFF FAIL for begam, since the wider ladder taps of that commit left int2_integrating_cap_halved uncaught; the own row int2_gain now catches it. The CI run of edb35b0, before the comparator_adder mismatch row existed and with one other ngspice run at the lowest priority beside it, passed in 29.3 minutes on 8 cores (159 CPU minutes).
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 76.6 dB at -3 dBFS, and its dynamic range, a stretch row, is 73.5 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.8e-4 FS positive and 1.3e-4 FS negative at slow with the noise on (model_sndr in the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
@@ -57,13 +58,13 @@ The model takes its parameters from block runs on the netlist under test at the 
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run above.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run of dbd34e4 (above), by the row named here with its figure from that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 383 %: its step moves under 0.001 FS, so the retention rows have no value) |
-| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (31.7 dB at slow) |
-| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | int2_gain (own row): int2_step's corrected step gain is 0.923 at tt with the fault (`signoff sim signoff/begam.toml int2_step --corner tt --samples 0` on a patched copy) against 0.45 to 0.55; peak_sndr no longer caught it in the CI run of ec79d14 (the fault's model peaked at 72.6 dB at -4 dBFS at slow) |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (33.2 dB at slow) |
+| int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | int2_gain (own row): int2_step's corrected step gain 0.905 to 0.931 at the three corners, against 0.45 to 0.55; peak_sndr had not caught it in the CI run of ec79d14 (its model peaked at 72.6 dB at -4 dBFS at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
 
@@ -88,7 +89,7 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | `make idle`, `make startup` | the idle bench at tt; the start-up bench at each corner | 13 min; 8 min |
 | `make steps`, `make comparator`, `make blocks` | the step benches, the comparator benches, the clock and DAC benches at their corners | about 6, 20 and 2 min |
 | `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C | about 9 min (30 min at -j 2) |
-| `make comparator-adder-mc` | the quantizer through the real adder, 40 mismatch samples at fast, three cores, outside CI | 67 min with three other runs on the machine |
+| `make comparator-adder-mc` | the quantizer through the real adder, 40 mismatch samples at fast, three cores, outside CI | about 45 min (41 runs of about 3 CPU minutes at reltol 2e-4 on KLU; not timed here since the deck moved from 1e-4, which took 67 min with three other runs on the machine) |
 | `make int1-mc` | int1_step on 40 fixed-seed mismatch samples at slow, for int1's residual offset | about 6 min (not timed here; 40 runs of about 1 CPU minute) |
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them | about 10 s |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh | about 4 min |
