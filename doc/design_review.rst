@@ -152,7 +152,7 @@ Landing of the whole specification
    * - R5. make typ failed before make layout, make sndr reran make model, make datasheet failed late
      - major
      - Every transistor target needs the extracted core and makes it. Each signoff sim of a target runs under scripts/watch.py, which prints a line as each ngspice run under its folder ends (signoff sim prints only when its last run is done). The parameter file of make sndr depends on the cells, netlists, benches, begam/params.py and the extraction, so it is reused while it is newer than all of them. make datasheet first runs `python3 -m begam.datasheet --check`, which runs nothing and names the command for each missing input (a whole sign-off run with every row in its table, the drawn GDS, matplotlib, KLayout's module)
-     - the Makefile; tests/test_watch.py; a fresh clone ran make typ, then make test
+     - the Makefile; tests/test_watch.py; a fresh clone of dbd34e4 ran make typ (345 s), then make test (229 passed)
      - yes
    * - R6. The loop had a dead zone: at slow the model gave zero codes for DC inputs up to 3e-4 FS
      - major

@@ -84,7 +84,7 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | Target | What it runs | Time |
 |---|---|---|
 | `make test` | the project's own tests (pytest) | about 25 s (22 s in CI) |
-| `make typ` | the modulator bench at tt, three input levels at once | about 10 min (9 min 40 s on a fresh clone beside CI) |
+| `make typ` | the modulator bench at tt, three input levels at once | about 6 min (5 min 45 s on a fresh clone of dbd34e4 with three other runs on the machine, then `make test` passed in 23 s) |
 | `make corners` | the modulator bench at tt, slow and fast, one corner after another | about 30 min |
 | `make idle`, `make startup` | the idle bench at tt; the start-up bench at each corner | 13 min; 8 min |
 | `make steps`, `make comparator`, `make blocks` | the step benches, the comparator benches, the clock and DAC benches at their corners | about 6, 20 and 2 min |
