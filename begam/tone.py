@@ -28,7 +28,8 @@ TONE_BIN = 4
 READ_AT = 300e-9
 # the input is sampled at the end of p1, 170 ns into the clock (benches/phases.spice)
 SAMPLE_AT = 170e-9
-# one core for up to seven hours: a 4128-clock tone at tt or slow takes about 3 h
+# one core for up to seven hours: the 4128-clock tone at tt took 176 min of one core (commit 4eb9444,
+# with six to eleven runs on the 8-core machine), so the time-out leaves more than twice that
 TIMEOUT_S = 7 * 3600
 
 

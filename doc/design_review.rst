@@ -141,9 +141,9 @@ Landing of the whole specification
      - yes
    * - R3. The transistor modulator could not run a tone: every 2.5 kHz tone run stopped with "timestep too small" at vcm a few ns after the strobe
      - major
-     - The stops were traced to the truncation check's 10 fC charge floor, which never limited a step on the comparators' nodes while they regenerated (doc/failures.md, Simulation time); the modulator-level decks set chgtol 1e-16. With it, a coherent 2.5 kHz tone at -3 dBFS at slow (2048 clocks after 16 of warm-up, the modulator deck with sine inputs on a copy of this landing's slow run folder, outside CI) ran whole on the extracted core in 6290 s of analysis: DU 26.7 %, DN 46.7 %, DD 26.7 % of the codes, fundamental 0.708 FS. Its tone lies in bin 2, inside begam.sndr's DC exclusion, so no SNDR is read from it. make tone now runs the 4096-clock tone (benches/tone.sp, begam/tone.py) and begam.tone_report sets it beside the noise-off model on the same run's parameters, over the model's spread across 16 tone phases; make tone-doc writes doc/tone.md. The first 4096-clock tone at slow, -3 dBFS stopped at clock 731, 4.2 ns after the strobe, the same signature as before; a repeat that kept every node showed that p2 rises 1.3 ns after the strobe, before either comparator at slow has decided, so the DAC starts p2 on the previous clock's code and must switch when the decision lands (doc/failures.md, The tone beside the model). That DAC timing is the open mend; the tt and slow -20 dBFS tones were ended from outside and have no figures. A doubled int2 leak stays inside the model's own spread; its leak is measured by int2_retention instead
+     - The stops were traced to the truncation check's 10 fC charge floor, which never limited a step on the comparators' nodes while they regenerated (doc/failures.md, Simulation time); the modulator-level decks set chgtol 1e-16. With it, a coherent 2.5 kHz tone at -3 dBFS at slow (2048 clocks after 16 of warm-up, the modulator deck with sine inputs on a copy of this landing's slow run folder, outside CI) ran whole on the extracted core in 6290 s of analysis: DU 26.7 %, DN 46.7 %, DD 26.7 % of the codes, fundamental 0.708 FS. Its tone lies in bin 2, inside begam.sndr's DC exclusion, so no SNDR is read from it. make tone now runs the 4096-clock tone (benches/tone.sp, begam/tone.py, on KLU) and begam.tone_report sets it beside the noise-off model on the same run's parameters, over the model's spread across 16 tone phases; make tone-doc writes doc/tone.md. The first 4096-clock tone at slow, -3 dBFS (b283cc1) stopped at clock 731, 4.2 ns after the strobe; a repeat that kept every node showed that p2 rises 1.3 ns after the strobe, before either comparator at slow has decided, so the DAC starts p2 on the previous clock's code and must switch when the decision lands (doc/failures.md, The tone beside the model). After the ladder mend of ec79d14 the three tones of 4eb9444 (slow and tt at -3 dBFS, slow at -20 dBFS) ran whole on the extracted core with no change to the DAC timing: SNDR 76.73, 76.25 and 59.31 dB, each within the model's 16-phase spread; the code shares lie just outside it at all three (fewer DN codes, by 2 to 18 codes of 4096) and the SNR at tt 1.1 dB under it, listed as misses in doc/tone.md. Over 64 phases the model's spread covers every transistor figure, and at tt the model's thresholds lie 4 mV wider than through the real adder. A doubled int2 leak stays inside the model's own spread; its leak is measured by int2_retention instead
      - make tone, make tone-doc, tests/test_tone.py; outside CI
-     - partly: no transistor tone has figures yet
+     - yes, with the code shares listed as misses; the DAC timing at slow is open
    * - R4. Slips in the measurement code passed every test
      - major
      - Known-answer tests for each slip found, each seen to fail on a copy with the slip: INT1 step input halved and the LEAK2 or kT/C slips (tests/test_params.py), thresholds divided by 2 VDD (test_params, both orders), the agreement difference taken as a sum (tests/test_agreement.py), the start-up read on the other phase edge (tests/test_startup.py, a common mode that flips each phase), int1's DD edge taken as falling (tests/test_steps.py)

@@ -54,7 +54,15 @@ The model takes its parameters from block runs on the netlist under test at the 
 
 ## The modulator on a tone
 
-`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. No transistor tone has figures yet: the run at slow, -3 dBFS stopped at clock 731 with "timestep too small" at vcm, 4.2 ns after the strobe, where the DAC, which starts p2 on the previous clock's code because p2 rises before a comparator at slow has decided, is about to switch; the runs at tt and at slow, -20 dBFS were ended from outside. doc/tone.md (`make tone-doc`) gives each run with its command, commit and where it stopped, and doc/failures.md (The tone beside the model) the cause found so far and the open DAC mend.
+`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. The three tones of commit 4eb9444 ran whole (doc/tone.md, `make tone-doc`):
+
+| Tone | SNDR, transistors | SNDR, model (spread over 16 phases) | SNR, transistors | DU, DN, DD shares, transistors | DN share, model spread |
+|---|---|---|---|---|---|
+| slow, -3 dBFS | 76.73 dB | 77.83 dB (74.69 to 81.02) | 81.52 dB | 25.44, 49.12, 25.44 % | 49.17 to 50.78 % |
+| tt, -3 dBFS | 76.25 dB | 77.77 dB (74.59 to 79.10) | 78.82 dB, 1.1 dB under the spread | 25.29, 49.41, 25.29 % | 49.85 to 50.49 % |
+| slow, -20 dBFS | 59.31 dB | 62.67 dB (56.98 to 65.56) | 63.27 dB | 20.07, 59.86, 20.07 % | 59.96 to 63.04 % |
+
+SNDR lies within the model's spread at all three; the code shares lie just outside it at all three, each with fewer DN codes than the model, and are listed as misses. Over 64 phases the model's spread covers every transistor figure, and at tt the model's thresholds lie 4 mV wider than those through the real adder (doc/failures.md, The tone beside the model). A halved upper threshold lands outside the 16-phase spread in all three shares at each tone; a doubled int2 leak lands inside it, so the tone cannot tell that fault, and int2_retention measures the leak instead. The DAC still starts each p2 on the previous clock's code when a comparator at slow decides after p2 rises; the earlier solver stop at clock 731 did not recur.
 
 ## Planted faults
 
@@ -94,7 +102,7 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them | about 10 s |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh | about 4 min |
 | `make sndr` | a coherent 2.5 kHz tone through that model, SNDR from a Hann-windowed FFT; makes the parameter file only if a cell, netlist, bench or begam/params.py is newer | under a minute with the file |
-| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), then the noise-off model on the same run's parameters beside it; one core, outside CI | about 3 h at tt or slow (runs reached clock 1500 at tt in 65 min and clock 731 at slow in 32 min); none has ended yet |
+| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), then the noise-off model on the same run's parameters beside it; one core, outside CI | about 3 h at tt or slow: 176, 185 and 186 min of transient at tt -3, slow -3 and slow -20 dBFS (commit 4eb9444, the three at once with CI and other runs on the machine), then 3 min of block runs for the model |
 | `make tone-doc` | doc/tone.md from every run folder of make tone in build/tone | seconds |
 | `make budget` | the error budget at slow, doc/budget.md | not timed here |
 | `make decim` | the decimator's Icarus testbench, then its stock OpenROAD flow | not timed here |
