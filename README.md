@@ -50,7 +50,7 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 
 The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit dbd34e4 (`bash .ci/run` with an empty HOME, ../shared beside it, at nice 10) met all 27 rows of begam, caught every planted fault and gave SIGNOFF PASS for begam, begam_adder and begam_comparator, with signoff/pending empty. Its exit status was not kept, as it ran in the background; the script's status depends only on those three last lines and on finding a bench log, and all held. It took 71.5 minutes on 8 cores, sharing the machine throughout with the three transistor tones of make tone (one core each, at normal priority), and 517 CPU minutes of ngspice analysis: 238 of them the 40 comparator_adder samples at fast, 91 the nine modulator runs and 83 the 80 comparator samples. So CI is still far over its 30-minute aim: the comparator_adder deck now runs at reltol 2e-4 on KLU, which took 185 s of one core for its nominal run against 266 s at 1e-4 (doc/failures.md, Simulation time), but with eleven runs on eight cores each sample took about 6 CPU minutes. The CI run of ec79d14 took 69.4 minutes and ended in SIGNOFF FAIL for begam, since the wider ladder taps of that commit left int2_integrating_cap_halved uncaught; the own row int2_gain now catches it. The CI run of edb35b0, before the comparator_adder mismatch row existed and with one other ngspice run at the lowest priority beside it, passed in 29.3 minutes on 8 cores (159 CPU minutes).
 
-The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. At slow it peaks at 76.6 dB at -3 dBFS, and its dynamic range, a stretch row, is 73.5 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.8e-4 FS positive and 1.3e-4 FS negative at slow with the noise on (model_sndr in the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
+The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## The modulator on a tone
 
