@@ -33,12 +33,12 @@ Xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2r p2rb vdd 0 begam_adder
 Xq yp yn clkc a b vdd 0 begam_quantizer
 
 .control
-* reltol 2e-4 moved the threshold error of the nominal and six mismatch samples at fast by at most
-* 0.02 mV from 1e-4 (48.746 against 48.763 mV the worst); with KLU the nominal took 185 s of one
-* core against 266 s at 1e-4 on Sparse (three decks side by side) and moved by 0.001 mV more
+* Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: within 0.053 mV of every threshold of
+* the converged runs (reltol 1e-4) at fast and 0.18 mV at slow, where first order at 2e-4 lay up to
+* 1.7 mV off, in a quarter of its time (doc/failures.md, Simulation time)
 option klu
 option rshunt=1e12
-option reltol=2e-4 vntol=1e-6 abstol=1e-10 itl4=100 maxord=1
+option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16
 save v(a) v(b) v(yp) v(yn) v(vdd)
 tran 1n 2n 0 1n uic
 let vddv = v(vdd)[0]
@@ -50,10 +50,13 @@ destroy all
 * common-mode shift, which the adder samples in p2r and passes at about 0.6. Both
 * change at 250 ns of the clock before. Tests 0 and 1 take comparator A and B with
 * the output common mode pulled low, 2 and 3 at the adder's own, 4 and 5 pulled high.
-* Each run takes one bisection step of all six tests on the x2 level; one last run at
-* the middle of each bracket reads the adder's output at the strobe, which is the
-* threshold the loop sees. Seven steps leave a bracket of 1.6 mV on x2, about 1.4 mV
-* at the adder's output, so each threshold is read to within 0.7 mV.
+* Each run takes one bisection step of all six tests on the x2 level and reads the
+* adder's output at every strobe. The threshold the loop sees is the mean of the
+* outputs read at the two ends of the last bracket.
+* The x2 gain is 1.04 to 1.14 over the corners, so a bracket 72 mV either side of
+* nominal/1.09 on x2 spans at least 65 mV either side of nominal at the output; a
+* threshold beyond it reads at least 65 mV off and fails the row. Seven steps leave
+* 1.1 mV on x2, so each threshold is read to within 0.65 mV.
 let period = 390.625e-9
 let shift = unitvec(6)
 let shift[0] = -0.11
@@ -64,10 +67,16 @@ let shift[4] = 0.07
 let shift[5] = 0.07
 let polarity = 1 - 2*(vector(6) - 2*floor(vector(6)/2))
 let nominal = polarity*$vdd_v/6
-let lo = nominal/1.15 - 0.1
-let hi = nominal/1.15 + 0.1
+let lo = nominal/1.09 - 0.072
+let hi = nominal/1.09 + 0.072
+let ylo = unitvec(6)
+let yhi = unitvec(6)
+let cmlo = unitvec(6)
+let cmhi = unitvec(6)
+let tested_lo = 0*unitvec(6)
+let tested_hi = 0*unitvec(6)
 let step = 0
-while step lt 8
+while step lt 7
   let mid = (lo + hi)/2
   let idle = $vdd_v/2
   let k = 0
@@ -114,37 +123,45 @@ while step lt 8
   end
   setplot const
   destroy all
-  if step lt 7
-    * A is high above its threshold, B below its own
-    let decided = unitvec(6)
-    let decided[0] = $d0 gt $vdd_v/2
-    let decided[1] = $d1 gt $vdd_v/2
-    let decided[2] = $d2 gt $vdd_v/2
-    let decided[3] = $d3 gt $vdd_v/2
-    let decided[4] = $d4 gt $vdd_v/2
-    let decided[5] = $d5 gt $vdd_v/2
-    let above = decided eq (polarity gt 0)
-    let hi = above*mid + (1 - above)*hi
-    let lo = (1 - above)*mid + above*lo
-  end
+
+  * A is high above its threshold, B below its own
+  let decided = unitvec(6)
+  let decided[0] = $d0 gt $vdd_v/2
+  let decided[1] = $d1 gt $vdd_v/2
+  let decided[2] = $d2 gt $vdd_v/2
+  let decided[3] = $d3 gt $vdd_v/2
+  let decided[4] = $d4 gt $vdd_v/2
+  let decided[5] = $d5 gt $vdd_v/2
+  let above = decided eq (polarity gt 0)
+  let ymid = unitvec(6)
+  let ymid[0] = $y0
+  let ymid[1] = $y1
+  let ymid[2] = $y2
+  let ymid[3] = $y3
+  let ymid[4] = $y4
+  let ymid[5] = $y5
+  let cmmid = unitvec(6)
+  let cmmid[0] = $c0
+  let cmmid[1] = $c1
+  let cmmid[2] = $c2
+  let cmmid[3] = $c3
+  let cmmid[4] = $c4
+  let cmmid[5] = $c5
+  let hi = above*mid + (1 - above)*hi
+  let yhi = above*ymid + (1 - above)*yhi
+  let cmhi = above*cmmid + (1 - above)*cmhi
+  let tested_hi = above + (1 - above)*tested_hi
+  let lo = (1 - above)*mid + above*lo
+  let ylo = (1 - above)*ymid + above*ylo
+  let cmlo = (1 - above)*cmmid + above*cmlo
+  let tested_lo = (1 - above) + above*tested_lo
   let step = step + 1
 end
 
-* thresholds as the adder output at the strobe
-let threshold = unitvec(6)
-let threshold[0] = $y0
-let threshold[1] = $y1
-let threshold[2] = $y2
-let threshold[3] = $y3
-let threshold[4] = $y4
-let threshold[5] = $y5
-let cm = unitvec(6)
-let cm[0] = $c0
-let cm[1] = $c1
-let cm[2] = $c2
-let cm[3] = $c3
-let cm[4] = $c4
-let cm[5] = $c5
+* A threshold beyond the bracket was tested from one side only: read the end tested
+let both = tested_lo*tested_hi
+let threshold = both*(ylo + yhi)/2 + (1 - both)*(tested_lo*ylo + tested_hi*yhi)
+let cm = both*(cmlo + cmhi)/2 + (1 - both)*(tested_lo*cmlo + tested_hi*cmhi)
 print threshold cm
 let threshold_error_mv = 1e3*vecmax(abs(threshold - nominal))
 let cm_below_mv = -1e3*vecmin(cm)

@@ -4,8 +4,9 @@
 
 .tran 1n 106.25u 0 10n
 .control
-* Trapezoidal integration at reltol 1e-3 and a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
-option reltol=1e-3 method=trap chgtol=1e-16
+* Trapezoidal integration at reltol 3e-3 on KLU with a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
+option klu
+option reltol=3e-3 method=trap chgtol=1e-16
 save v(code_du) v(code_dd) v(vdd) v(xdut.x1p) v(xdut.x1n)
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u

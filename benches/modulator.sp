@@ -4,12 +4,14 @@
 
 .tran 1n 56.25u 0 10n
 .control
-* Trapezoidal integration at reltol 1e-3 with a charge tolerance of 0.1 fC, as in the idle and
-* agreement decks. At the default 10 fC the truncation error check allows each capacitor an error
-* of reltol times 10 fC a step, large against the comparators' nodes of a few fF, so steps grew
-* while they regenerated and runs stopped with "timestep too small" at vcm (doc/failures.md,
-* Simulation time).
-option reltol=1e-3 method=trap chgtol=1e-16
+* Trapezoidal at reltol 3e-3 on KLU with a charge tolerance of 0.1 fC. At the default 10 fC the
+* truncation error check allows each capacitor an error of reltol times 10 fC a step, large against
+* the comparators' nodes of a few fF, so steps grew while they regenerated and runs stopped with
+* "timestep too small" at vcm. Against reltol 1e-3 the nine runs took half the time with the same
+* means and powers and the same codes as reltol 1e-4 at fast, +-0.5 FS, where 1e-3 slipped
+* (doc/failures.md, Simulation time).
+option klu
+option reltol=3e-3 method=trap chgtol=1e-16
 save v(code_du) v(code_dd) v(vdd) v(ips) v(ins) v(xdut.yp) v(xdut.yn) vdd#branch vcm#branch
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u
@@ -29,7 +31,9 @@ while k < 144
   let tk = k*390.625e-9 + 300e-9
   meas tran du_k find v(code_du) at=$&tk
   meas tran dd_k find v(code_dd) at=$&tk
-  let total = total + (du_k gt vdd_v/2) - (dd_k gt vdd_v/2)
+  let code = (du_k gt vdd_v/2) - (dd_k gt vdd_v/2)
+  let total = total + code
+  echo clock $&k code $&code
   let ts = k*390.625e-9 + 171.5e-9
   meas tran ycm_k find ycm at=$&ts
   if ycm_k < ycm_low

@@ -69,6 +69,39 @@ Second review of the plan
      - comparator bench (threshold_error_mv is the worst over the three common modes, 40 samples at slow), comparator_adder bench at every corner (rows threshold_error_adder, threshold_cm_below and threshold_cm_above), modulator bench (the adder_cm_error row at every corner and level)
      - yes; the mismatch samples still run through the estimate, since the adder-driven deck takes 4 to 6 CPU minutes a run
 
+Review of the third-order plan and the DAC timing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 25 25 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - T1. A DAC valid made from the StrongARM outputs fires too early. Both outputs fall together by about \|Vtp\| before they part, to where the sg13g2_inv_1 buffers switch, so the NAND latch can hold q = qb = 1 and the DAC starts p2 on a wrong code. The tone at fast, -3 dBFS stopped at clock 18 (3091873)
+     - critical
+     - A first stage on each comparator output with its threshold below the common-mode dip feeds the latch; a comparator is valid when exactly one output has crossed and its latch agrees; the DAC's selects wait for both comparators
+     - the comparator and comparator_adder benches print each output's lowest level in the dip beside the first stage's threshold, with an own row; a ladder, comparator, decoder and DAC bench prints the time from p2 to the first select; the fast -3 dBFS tone run whole
+     - open: the DAC timing issue builds it
+   * - T2. The third-order weights assumed an x3 that is fresh at the strobe. int3 auto-zeroes in p1, so the adder would see x3 of the clock before and the planned weights put a pole at -1.5
+     - major
+     - x3 taken in p2r like x1, the NTF written for that timing, f1 = 1.81, f2 = 3.74, f3 = 2.38, rounded with Ci = 3 Ca by the model's maximum stable amplitude and SNDR
+     - the model's NTF from an impulse through the cell-ratio coefficients against the equation's, the rounded set's maximum stable amplitude at each corner, adder3_step with every branch's sign and gain
+     - open: the third-order loop issue builds it
+   * - T3. The CI budget did not close: 160 CPU minutes fill 30 minutes on 8 cores, CI took 292 to 517 CPU minutes of ngspice, and begam3 adds more
+     - major
+     - Faster decks, never fewer rows: second-order integration for the quantizer decks, the modulator-level decks at reltol 3e-3 on KLU, the comparator_adder search with one run fewer a sample; a CPU table of every bench
+     - .ci/run prints the analysis time of every ngspice run; the CPU table in the README comes from one whole CI run; doc/failures.md (Simulation time) compares each faster deck's figures with the old deck's and with converged runs
+     - yes for begam; begam3's rows are still to come
+   * - T4. int3's CS3 samples x2 in p1 while int2 integrates, so int2's load in p1 triples while the plan booked int2 and int3 at half the landed int2's power
+     - major
+     - int2 and int3 keep the landed int2's size and current; begam3 draws about 100 uW at typical
+     - int2_step and adder_step with CS3 on x2 at every corner; begam3's analog power at typical
+     - open: the third-order loop issue builds it
+
 First landing
 -------------
 

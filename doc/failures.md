@@ -67,6 +67,32 @@ A run that saved every node up to that stop showed the cause. Both comparators w
 
 The CI run of ec79d14 took 69.4 minutes, 259 CPU minutes of them the 40 comparator_adder samples at fast (reltol 1e-4, first order). At reltol 2e-4 the threshold error of the nominal and six samples at fast moved by at most 0.02 mV (48.746 against 48.763 mV the worst, `signoff sim signoff/begam.toml comparator_adder --corner fast --samples 6 -j 2` at each tolerance), and the nominal took 192 s at 2e-4 and 185 s at 2e-4 on KLU against 266 s at 1e-4, run side by side; the deck now runs at 2e-4 on KLU. The tone deck runs on KLU too: 48 clocks at slow -3 dBFS gave the same codes as Sparse 1.3 in 127 s against 136 s.
 
+CI on a clean clone of 3091873 took 292 CPU minutes of ngspice analysis against the 160 that fill its 30-minute aim, 135 of them the 40 comparator_adder samples at fast. The machine of this work (8 cores of an AMD EPYC, family 23) runs the same decks about twice as slowly: with eight runs at once, the nine modulator runs of that deck took 629 to 914 s each, against about 347 s in that CI. The comparisons below ran the old decks (a clone of 3091873, with one echo of each clock's code added to the modulator deck) and the new ones side by side on this machine, with eight to twelve runs at once, so their seconds are inflated alike.
+
+The comparator and comparator_adder decks ran first-order integration (maxord 1) at reltol 2e-4, chosen when second-order runs stopped in regeneration at the default 10 fC charge tolerance. On the nominal comparator_adder at fast, trapezoidal integration and Gear 2 at reltol 1e-4, each with chgtol 1e-16, agree on every threshold within 0.002 mV, and at slow trapezoidal at 1e-4 is the reference. First order lies 0.07 to 0.15 mV from them in the adder's output common mode at a strobe, which is enough to move a threshold by a whole bisection step where it falls near a test level: first order at 2e-4 and even at 5e-5 left thresholds one step (about 1.2 mV) from the converged ones. Trapezoidal integration at reltol 5e-4 with chgtol 1e-16 lies within 0.053 mV of the references at fast and 0.18 mV at slow, where its output common mode reads 0.15 to 0.21 mV high, and both quantizer decks now use it. No run of them stopped: the 43 comparator_adder runs and the 82 comparator runs (80 samples and the two nominal runs at slow, 0 and 85 C) ran whole.
+
+The old comparator_adder search read each threshold in a last run at the middle of its bracket, 1.56 mV on x2, which is 1.63 mV at the adder's output at fast and 1.77 mV at slow (x2 gains 1.04 and 1.135), not the 1.4 mV its comment gave, so a reading lay up to 0.9 mV from the threshold. The new search reads the adder's output at every strobe and takes the threshold as the mean of the readings at the two ends of the last bracket, so the old last run became one more step of a narrower search: 144 mV on x2 around nominal/1.09, which spans at least 65 mV either side of nominal at the output at every corner and leaves 1.1 mV (within 0.65 mV at the output). A sample is now seven runs of eight clocks. One warm-up clock instead of two moved the first test's threshold at slow by 2.5 mV, since that test then follows the clock that starts from zero, so both warm-up clocks stay. Generating only p1, p1d and p2r took 11 % fewer time points at fast, but the two buffers left out of the bench draw mismatch before the adder and the comparators, so every sample became another draw (the worst of 40 read 45.6 mV); the bench keeps all five phases, and the samples are the draws of the CI runs.
+
+Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 of the 42 (nominal and samples 1 to 6, six thresholds each) by more than the 0.7 mV that the issue asked, as the table gives; they differ from the converged runs by at most 0.18 mV, where the old deck differed by up to 1.7 mV. The differences are the old reading's quantization (up to 0.9 mV), the new one's (0.65 mV) and the old first-order error, which moves a reading by a whole step where a threshold sits near a test level. The rows hold with the new figures: threshold_error_adder 17.5 mV at fast (17.2 before), threshold_cm_below 48.2 mV and threshold_cm_above 40.2 mV at slow (40.4 before, a margin of 0.2 mV that the first-order error had widened by 0.34 mV).
+
+| comparator_adder at fast | threshold_error_mv, old deck | new deck | largest threshold difference | thresholds more than 0.7 mV apart |
+|---|---|---|---|---|
+| nominal | 17.168 | 17.478 | 1.838 mV | 2 of 6 |
+| sample 1 | 26.044 | 27.587 | 1.542 mV | 2 of 6 |
+| sample 2 | 27.600 | 27.487 | 1.711 mV | 3 of 6 |
+| sample 3 | 20.076 | 20.693 | 1.155 mV | 4 of 6 |
+| sample 4 | 38.793 | 38.606 | 1.381 mV | 4 of 6 |
+| sample 5 | 18.733 | 19.735 | 1.001 mV | 3 of 6 |
+| sample 6 | 48.746 | 49.316 | 0.827 mV | 2 of 6 |
+
+At tt and slow (nominal) the largest differences are 0.79 and 1.44 mV. The output common mode at each test reads 0.09 to 0.22 mV higher at fast and 0.16 to 0.35 mV lower at slow, which is the first-order error of the old deck.
+
+The comparator bench moved to the same integration. Its 80 samples at slow, 0 and 85 C gave the same worst threshold error, 51.5 mV, and worst decision time 7.05 ns against 7.0 ns. The bisection there reads each threshold to a 1 mV step, so a changed threshold differs by a whole step; the comparison with the old deck is in the table below. On the nominal at 85 C the new deck and Gear 2 at reltol 1e-4 read 207.5 mV for comparator A at the upper common mode, where the old deck read 206.5 mV. Reltol 1e-3 moved another threshold of the same run by a step and the decision times by up to 0.33 ns, so the deck stays at 5e-4.
+
+The modulator, idle and agreement decks moved from reltol 1e-3 to 3e-3 on KLU, still trapezoidal with chgtol 1e-16. A 24-clock run at tt and 0.3 FS took 62.7 s against 122.7 s, with the same codes; reltol 5e-3 took 60 s, so the steps are then set by the breakpoints of the phase edges and by the comparators' regeneration. KLU alone saved 3 %. The nine modulator runs gave the same means (exactly -0.5, 0 and +0.5 FS), the adder's common mode at the strobes within 0.5 mV at tt and slow and within 2 mV at fast (adder_cm_error 24.20 against 24.22 mV at tt, 22.26 against 22.20 at slow, 23.72 against 24.33 at fast) and the analog power within 0.1 uW. Seven of the nine runs gave the same 128 codes. At fast, -0.5 and +0.5 FS, the loop runs a period-four pattern (0--0 and 0++0) that the old deck broke by one clock twice at each level and the new deck not at all, so 86 and 82 of 128 codes agree. Runs of both levels at reltol 1e-4 gave the new deck's 128 codes exactly, so the breaks were the old deck's error. Reltol 2e-3 gave the unbroken pattern at -0.5 FS and stopped at +0.5 FS with "timestep too small" at vcm at 31.0 us, the stop of design review R3, so the looser tolerance does not remove it: the deck at 3e-3 ran every modulator, idle, agreement and start-up run whole, but that is no proof that a run at another level will. The three agreement runs at tt gave the same 256 codes as the old deck, and the model matched all of them at each level. The idle run gave a mean of 0 FS as before. The start-up deck runs Gear at reltol 3e-3 on KLU with the same charge tolerance, and gave 1 clock at every corner as before.
+
+A 5 ns maximum step in int1_step and int2_step halved their time and kept retention and gain within 2e-4, but moved int2's common-mode overshoot at fast from 0.013 % to 1.3 % and int1's from 0.13 % to 0.49 %, so those decks keep their 1 ns step.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
