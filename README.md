@@ -30,12 +30,12 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int2_cm_overshoot | 10 % | 0.013 % worst | tt, slow, fast | the same runs |
 | adder_overshoot | 10 % | 0.014 %, 0 %, 0.069 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
 | threshold_error | 60 mV | 51.5 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
-| decision_time | 40 ns | 7.0 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
-| comparator_energy (stretch) | 150 fJ | 189 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
-| adder_cm_error (own row) | 40 mV | 21 to 25 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
-| threshold_error_adder (own row) | 60 mV | 17.2 mV at fast (7 to 32 mV at the three corners before the ladder of ec79d14) | tt, slow, fast | extracted core, comparator_adder bench |
-| threshold_error_adder_mismatch (own row) | 60 mV | 50.6 mV, worst of 40 samples (65.5 mV before the ladder of ec79d14) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
-| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48 to 63 mV below, 40 to 48 mV above | tt, slow, fast | the same runs |
+| decision_time | 40 ns | 7.05 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| comparator_energy (stretch) | 150 fJ | 193 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
+| adder_cm_error (own row) | 40 mV | 21.9 to 24.2 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
+| threshold_error_adder (own row) | 60 mV | 17.5 mV at fast (9.5 mV the least of the three corners) | tt, slow, fast | extracted core, comparator_adder bench |
+| threshold_error_adder_mismatch (own row) | 60 mV | 50.3 mV, worst of 40 samples (65.5 mV before the ladder of ec79d14) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
+| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48.2 to 63.5 mV below, 40.2 to 48.5 mV above | tt, slow, fast | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.011 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
 | begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
 | int1_retention, int2_retention (own rows) | 0.98 | int1 0.986, 0.986, 0.983; int2 0.989, 0.989, 0.987 | tt, slow, fast | extracted adder as load, int1_step and int2_step, a period held with no input |
@@ -48,9 +48,28 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit dbd34e4 (`bash .ci/run` with an empty HOME, ../shared beside it, at nice 10) met all 27 rows of begam, caught every planted fault and gave SIGNOFF PASS for begam, begam_adder and begam_comparator, with signoff/pending empty. Its exit status was not kept, as it ran in the background; the script's status depends only on those three last lines and on finding a bench log, and all held. It took 71.5 minutes on 8 cores, sharing the machine throughout with the three transistor tones of make tone (one core each, at normal priority), and 517 CPU minutes of ngspice analysis: 238 of them the 40 comparator_adder samples at fast, 91 the nine modulator runs and 83 the 80 comparator samples. So CI is still far over its 30-minute aim: the comparator_adder deck now runs at reltol 2e-4 on KLU, which took 185 s of one core for its nominal run against 266 s at 1e-4 (doc/failures.md, Simulation time), but with eleven runs on eight cores each sample took about 6 CPU minutes. The CI run of ec79d14 took 69.4 minutes and ended in SIGNOFF FAIL for begam, since the wider ladder taps of that commit left int2_integrating_cap_halved uncaught; the own row int2_gain now catches it. The CI run of edb35b0, before the comparator_adder mismatch row existed and with one other ngspice run at the lowest priority beside it, passed in 29.3 minutes on 8 cores (159 CPU minutes).
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 3fae4b7 (`bash .ci/run` with an empty HOME and ../shared beside it, nothing else running on the 8 cores) exited 0 in 42.3 minutes: all 27 rows of begam met, all four planted faults caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change documents only.
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
+
+## CI time
+
+CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of 3fae4b7, eight runs at once on 8 cores of an AMD EPYC (family 23). This machine runs the same decks about twice as slowly as the one of the CI run of 3091873 (a modulator run of that commit's deck took 629 to 914 s here with eight runs at once, against about 347 s there), so the totals of the two machines do not compare directly. The fault runs are not in the list.
+
+| Bench | Runs | Each run | Seconds a run | CPU minutes |
+|---|---|---|---|---|
+| comparator_adder | 43 | 7 runs of 8 clocks (the nominal at three corners and 40 samples at fast) | 118 | 84.9 |
+| modulator | 9 | 144 clocks | 467 | 70.1 |
+| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 34 | 46.4 |
+| model_agreement | 3 | 272 clocks and five block decks | 903 | 45.2 |
+| idle | 1 | 272 clocks | 641 | 10.7 |
+| startup | 3 | 1 us ramp and 48 clocks | 212 | 10.6 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 23 to 89 | 8.7 |
+| model_sndr | 1 | five block decks | 230 | 3.8 |
+| adder_alone, comparator_alone | 2 | their own configurations | 4 and 10 | 0.3 |
+| total | | | | 280.7 |
+
+With eight to twelve runs at once on this machine, the decks of 3091873 took 629 to 914 s a modulator run, 77 to 106 s a comparator sample, about 440 s a comparator_adder sample and 1196 to 1502 s an agreement transistor run (doc/failures.md, Simulation time). The total is still above the 160 CPU minutes that fill the 30-minute aim. The comparator_adder and modulator decks hold the total up. No CI run restricted to two cores has been made: at 281 CPU minutes it would take about 2.5 hours on this machine, over CI's two-hour limit.
 
 ## The modulator on a tone
 
@@ -96,8 +115,8 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | `make corners` | the modulator bench at tt, slow and fast, one corner after another | about 30 min |
 | `make idle`, `make startup` | the idle bench at tt; the start-up bench at each corner | 13 min; 8 min |
 | `make steps`, `make comparator`, `make blocks` | the step benches, the comparator benches, the clock and DAC benches at their corners | about 6, 20 and 2 min |
-| `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C | about 9 min (30 min at -j 2) |
-| `make comparator-adder-mc` | the quantizer through the real adder, 40 mismatch samples at fast, three cores, outside CI | about 45 min (41 runs of about 3 CPU minutes at reltol 2e-4 on KLU; not timed here since the deck moved from 1e-4, which took 67 min with three other runs on the machine) |
+| `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C | about 7 min (82 runs of about 37 s of one core) |
+| `make comparator-adder-mc` | the quantizer through the real adder, 40 mismatch samples at fast, three cores, outside CI | about 25 min (41 runs of about 100 s of one core on the machine of the CI run below, with eight runs at once) |
 | `make int1-mc` | int1_step on 40 fixed-seed mismatch samples at slow, for int1's residual offset | about 6 min (not timed here; 40 runs of about 1 CPU minute) |
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them | about 10 s |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh | about 4 min |

@@ -87,9 +87,11 @@ Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 
 
 At tt and slow (nominal) the largest differences are 0.79 and 1.44 mV. The output common mode at each test reads 0.09 to 0.22 mV higher at fast and 0.16 to 0.35 mV lower at slow, which is the first-order error of the old deck.
 
-The comparator bench moved to the same integration. Its 80 samples at slow, 0 and 85 C gave the same worst threshold error, 51.5 mV, and worst decision time 7.05 ns against 7.0 ns. The bisection there reads each threshold to a 1 mV step, so a changed threshold differs by a whole step; the comparison with the old deck is in the table below. On the nominal at 85 C the new deck and Gear 2 at reltol 1e-4 read 207.5 mV for comparator A at the upper common mode, where the old deck read 206.5 mV. Reltol 1e-3 moved another threshold of the same run by a step and the decision times by up to 0.33 ns, so the deck stays at 5e-4.
+The comparator bench moved to the same integration. Its 80 samples at slow, 0 and 85 C gave the same worst threshold error, 51.5 mV, and worst decision time 7.05 ns against 7.0 ns. The bisection there reads each threshold to a 1 mV step, so a changed threshold differs by a whole step, against the 0.25 mV that the issue asked. Only the two nominal runs were compared with the old deck; the old deck's 80 samples were started and stopped unfinished for time, so the per-sample comparison is still to be made. At 0 C the six thresholds are the same. At 85 C five are the same, and comparator A at the upper common mode reads 207.5 mV, as Gear 2 at reltol 1e-4 does, where the old deck read 206.5 mV. Reltol 1e-3 moved another threshold of the same run by a step and the decision times by up to 0.33 ns, so the deck stays at 5e-4.
 
 The modulator, idle and agreement decks moved from reltol 1e-3 to 3e-3 on KLU, still trapezoidal with chgtol 1e-16. A 24-clock run at tt and 0.3 FS took 62.7 s against 122.7 s, with the same codes; reltol 5e-3 took 60 s, so the steps are then set by the breakpoints of the phase edges and by the comparators' regeneration. KLU alone saved 3 %. The nine modulator runs gave the same means (exactly -0.5, 0 and +0.5 FS), the adder's common mode at the strobes within 0.5 mV at tt and slow and within 2 mV at fast (adder_cm_error 24.20 against 24.22 mV at tt, 22.26 against 22.20 at slow, 23.72 against 24.33 at fast) and the analog power within 0.1 uW. Seven of the nine runs gave the same 128 codes. At fast, -0.5 and +0.5 FS, the loop runs a period-four pattern (0--0 and 0++0) that the old deck broke by one clock twice at each level and the new deck not at all, so 86 and 82 of 128 codes agree. Runs of both levels at reltol 1e-4 gave the new deck's 128 codes exactly, so the breaks were the old deck's error. Reltol 2e-3 gave the unbroken pattern at -0.5 FS and stopped at +0.5 FS with "timestep too small" at vcm at 31.0 us, the stop of design review R3, so the looser tolerance does not remove it: the deck at 3e-3 ran every modulator, idle, agreement and start-up run whole, but that is no proof that a run at another level will. The three agreement runs at tt gave the same 256 codes as the old deck, and the model matched all of them at each level. The idle run gave a mean of 0 FS as before. The start-up deck runs Gear at reltol 3e-3 on KLU with the same charge tolerance, and gave 1 clock at every corner as before.
+
+CI on a clean clone of 3fae4b7 with these decks passed in 42.3 minutes on 8 cores with 280.7 CPU minutes of ngspice analysis (the README, CI time), still above the 160 of the aim; the comparator_adder samples (84.9) and the modulator runs (70.1) hold it up. The start-up deck's change saved little (176 to 197 s a run before, 153 to 180 s after, side by side).
 
 A 5 ns maximum step in int1_step and int2_step halved their time and kept retention and gain within 2e-4, but moved int2's common-mode overshoot at fast from 0.013 % to 1.3 % and int1's from 0.13 % to 0.49 %, so those decks keep their 1 ns step.
 
