@@ -73,7 +73,7 @@ The comparator and comparator_adder decks ran first-order integration (maxord 1)
 
 The old comparator_adder search read each threshold in a last run at the middle of its bracket, 1.56 mV on x2, which is 1.63 mV at the adder's output at fast and 1.77 mV at slow (x2 gains 1.04 and 1.135), not the 1.4 mV its comment gave, so a reading lay up to 0.9 mV from the threshold. The new search reads the adder's output at every strobe and takes the threshold as the mean of the readings at the two ends of the last bracket, so the old last run became one more step of a narrower search: 144 mV on x2 around nominal/1.09, which spans at least 65 mV either side of nominal at the output at every corner and leaves 1.1 mV (within 0.65 mV at the output). A sample is now seven runs of eight clocks. One warm-up clock instead of two moved the first test's threshold at slow by 2.5 mV, since that test then follows the clock that starts from zero, so both warm-up clocks stay. Generating only p1, p1d and p2r took 11 % fewer time points at fast, but the two buffers left out of the bench draw mismatch before the adder and the comparators, so every sample became another draw (the worst of 40 read 45.6 mV); the bench keeps all five phases, and the samples are the draws of the CI runs.
 
-Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 of the 42 (nominal and samples 1 to 6, six thresholds each) by more than the 0.7 mV that the issue asked, as the table gives; they differ from the converged runs by at most 0.18 mV, where the old deck differed by up to 1.7 mV. The differences are the old reading's quantization (up to 0.9 mV), the new one's (0.65 mV) and the old first-order error, which moves a reading by a whole step where a threshold sits near a test level. The rows hold with the new figures: threshold_error_adder 17.5 mV at fast (17.2 before), threshold_cm_below 48.2 mV and threshold_cm_above 40.2 mV at slow (40.4 before, a margin of 0.2 mV that the first-order error had widened by 0.34 mV).
+Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 of the 42 (nominal and samples 1 to 6, six thresholds each) by more than the 0.7 mV that a faster deck was to keep them within, as the table gives; they differ from the converged runs by at most 0.18 mV, where the old deck differed by up to 1.7 mV. The differences are the old reading's quantization (up to 0.9 mV), the new one's (0.65 mV) and the old first-order error, which moves a reading by a whole step where a threshold sits near a test level. The rows hold with the new figures: threshold_error_adder 17.5 mV at fast (17.2 before), threshold_cm_below 48.2 mV and threshold_cm_above 40.2 mV at slow (40.4 before, a margin of 0.2 mV that the first-order error had widened by 0.34 mV).
 
 | comparator_adder at fast | threshold_error_mv, old deck | new deck | largest threshold difference | thresholds more than 0.7 mV apart |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 
 
 At tt and slow (nominal) the largest differences are 0.79 and 1.44 mV. The output common mode at each test reads 0.09 to 0.22 mV higher at fast and 0.16 to 0.35 mV lower at slow, which is the first-order error of the old deck.
 
-The comparator bench moved to the same integration. Its 80 samples at slow, 0 and 85 C gave the same worst threshold error, 51.5 mV, and worst decision time 7.05 ns against 7.0 ns. The bisection there reads each threshold to a 1 mV step, so a changed threshold differs by a whole step, against the 0.25 mV that the issue asked. Only the two nominal runs were compared with the old deck; the old deck's 80 samples were started and stopped unfinished for time, so the per-sample comparison is still to be made. At 0 C the six thresholds are the same. At 85 C five are the same, and comparator A at the upper common mode reads 207.5 mV, as Gear 2 at reltol 1e-4 does, where the old deck read 206.5 mV. Reltol 1e-3 moved another threshold of the same run by a step and the decision times by up to 0.33 ns, so the deck stays at 5e-4.
+The comparator bench moved to the same integration. Its 80 samples at slow, 0 and 85 C gave the same worst threshold error, 51.5 mV, and worst decision time 7.05 ns against 7.0 ns. The bisection there reads each threshold to a 1 mV step, so a changed threshold differs by a whole step, against the 0.25 mV that a faster deck was to keep. Only the two nominal runs were compared with the old deck; the old deck's 80 samples were started and stopped unfinished for time, so the per-sample comparison is still to be made. At 0 C the six thresholds are the same. At 85 C five are the same, and comparator A at the upper common mode reads 207.5 mV, as Gear 2 at reltol 1e-4 does, where the old deck read 206.5 mV. Reltol 1e-3 moved another threshold of the same run by a step and the decision times by up to 0.33 ns, so the deck stays at 5e-4.
 
 The modulator, idle and agreement decks moved from reltol 1e-3 to 3e-3 on KLU, still trapezoidal with chgtol 1e-16. A 24-clock run at tt and 0.3 FS took 62.7 s against 122.7 s, with the same codes; reltol 5e-3 took 60 s, so the steps are then set by the breakpoints of the phase edges and by the comparators' regeneration. KLU alone saved 3 %. The nine modulator runs gave the same means (exactly -0.5, 0 and +0.5 FS), the adder's common mode at the strobes within 0.5 mV at tt and slow and within 2 mV at fast (adder_cm_error 24.20 against 24.22 mV at tt, 22.26 against 22.20 at slow, 23.72 against 24.33 at fast) and the analog power within 0.1 uW. Seven of the nine runs gave the same 128 codes. At fast, -0.5 and +0.5 FS, the loop runs a period-four pattern (0--0 and 0++0) that the old deck broke by one clock twice at each level and the new deck not at all, so 86 and 82 of 128 codes agree. Runs of both levels at reltol 1e-4 gave the new deck's 128 codes exactly, so the breaks were the old deck's error. Reltol 2e-3 gave the unbroken pattern at -0.5 FS and stopped at +0.5 FS with "timestep too small" at vcm at 31.0 us, the stop of design review R3, so the looser tolerance does not remove it: the deck at 3e-3 ran every modulator, idle, agreement and start-up run whole, but that is no proof that a run at another level will. The three agreement runs at tt gave the same 256 codes as the old deck, and the model matched all of them at each level. The idle run gave a mean of 0 FS as before. The start-up deck runs Gear at reltol 3e-3 on KLU with the same charge tolerance, and gave 1 clock at every corner as before.
 
