@@ -33,9 +33,9 @@ Xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2r p2rb vdd 0 begam_adder
 Xq yp yn clkc a b vdd 0 begam_quantizer
 
 .control
-* Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: within 0.053 mV of every threshold of
-* the converged runs (reltol 1e-4) at fast and 0.18 mV at slow, where first order at 2e-4 lay up to
-* 1.7 mV off, in a quarter of its time (doc/failures.md, Simulation time)
+* Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: the same search at reltol 1e-4 reads
+* every threshold within 0.053 mV at fast (on a bracket centred on nominal) and 0.24 mV at slow, where
+* first order at 2e-4 lay up to 1.7 mV off, in a quarter of its time (doc/failures.md, Simulation time)
 option klu
 option rshunt=1e12
 option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16

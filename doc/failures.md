@@ -69,11 +69,11 @@ The CI run of ec79d14 took 69.4 minutes, 259 CPU minutes of them the 40 comparat
 
 CI on a clean clone of 3091873 took 292 CPU minutes of ngspice analysis against the 160 that fill its 30-minute aim, 135 of them the 40 comparator_adder samples at fast. The machine of this work (8 cores of an AMD EPYC, family 23) runs the same decks about twice as slowly: with eight runs at once, the nine modulator runs of that deck took 629 to 914 s each, against about 347 s in that CI. The comparisons below ran the old decks (a clone of 3091873, with one echo of each clock's code added to the modulator deck) and the new ones side by side on this machine, with eight to twelve runs at once, so their seconds are inflated alike.
 
-The comparator and comparator_adder decks ran first-order integration (maxord 1) at reltol 2e-4, chosen when second-order runs stopped in regeneration at the default 10 fC charge tolerance. On the nominal comparator_adder at fast, trapezoidal integration and Gear 2 at reltol 1e-4, each with chgtol 1e-16, agree on every threshold within 0.002 mV, and at slow trapezoidal at 1e-4 is the reference. First order lies 0.07 to 0.15 mV from them in the adder's output common mode at a strobe, which is enough to move a threshold by a whole bisection step where it falls near a test level: first order at 2e-4 and even at 5e-5 left thresholds one step (about 1.2 mV) from the converged ones. Trapezoidal integration at reltol 5e-4 with chgtol 1e-16 lies within 0.053 mV of the references at fast and 0.18 mV at slow, where its output common mode reads 0.15 to 0.21 mV high, and both quantizer decks now use it. No run of them stopped: the 43 comparator_adder runs and the 82 comparator runs (80 samples and the two nominal runs at slow, 0 and 85 C) ran whole.
+The comparator and comparator_adder decks ran first-order integration (maxord 1) at reltol 2e-4, chosen when second-order runs stopped in regeneration at the default 10 fC charge tolerance. On the nominal comparator_adder at fast, trapezoidal integration and Gear 2 at reltol 1e-4, each with chgtol 1e-16, agree on every threshold within 0.002 mV, and at slow trapezoidal at 1e-4 is the reference. First order lies 0.07 to 0.15 mV from them in the adder's output common mode at a strobe, which is enough to move a threshold by a whole bisection step where it falls near a test level: first order at 2e-4 and even at 5e-5 left thresholds one step (about 1.2 mV) from the converged ones. Trapezoidal integration at reltol 5e-4 with chgtol 1e-16 lies within 0.053 mV of the references at fast, run on the same search with its bracket centred on nominal, and both quantizer decks now use it. The landed search, centred on nominal/1.09, was checked against trapezoidal at 1e-4 only at slow: within 0.24 mV on every threshold, its output common mode 0.11 to 0.29 mV high (the comparator_adder run at slow in the CI run of 3fae4b7). At fast the landed deck's readings lie within 0.16 mV of the reference on the other bracket at five thresholds and 1.04 mV at the sixth, where the two brackets' readings quantize differently. No run of them stopped: the 43 comparator_adder runs and the 82 comparator runs (80 samples and the two nominal runs at slow, 0 and 85 C) ran whole.
 
 The old comparator_adder search read each threshold in a last run at the middle of its bracket, 1.56 mV on x2, which is 1.63 mV at the adder's output at fast and 1.77 mV at slow (x2 gains 1.04 and 1.135), not the 1.4 mV its comment gave, so a reading lay up to 0.9 mV from the threshold. The new search reads the adder's output at every strobe and takes the threshold as the mean of the readings at the two ends of the last bracket, so the old last run became one more step of a narrower search: 144 mV on x2 around nominal/1.09, which spans at least 65 mV either side of nominal at the output at every corner and leaves 1.1 mV (within 0.65 mV at the output). A sample is now seven runs of eight clocks. One warm-up clock instead of two moved the first test's threshold at slow by 2.5 mV, since that test then follows the clock that starts from zero, so both warm-up clocks stay. Generating only p1, p1d and p2r took 11 % fewer time points at fast, but the two buffers left out of the bench draw mismatch before the adder and the comparators, so every sample became another draw (the worst of 40 read 45.6 mV); the bench keeps all five phases, and the samples are the draws of the CI runs.
 
-Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 of the 42 (nominal and samples 1 to 6, six thresholds each) by more than the 0.7 mV that a faster deck was to keep them within, as the table gives; they differ from the converged runs by at most 0.18 mV, where the old deck differed by up to 1.7 mV. The differences are the old reading's quantization (up to 0.9 mV), the new one's (0.65 mV) and the old first-order error, which moves a reading by a whole step where a threshold sits near a test level. The rows hold with the new figures: threshold_error_adder 17.5 mV at fast (17.2 before), threshold_cm_below 48.2 mV and threshold_cm_above 40.2 mV at slow (40.4 before, a margin of 0.2 mV that the first-order error had widened by 0.34 mV).
+Against the old deck the new thresholds at fast differ by up to 1.84 mV, and 20 of the 42 (nominal and samples 1 to 6, six thresholds each) by more than the 0.7 mV that a faster deck was to keep them within, as the table gives; at slow they differ from the converged run by at most 0.24 mV, where the old deck differed by up to 1.54 mV. The differences are the old reading's quantization (up to 0.9 mV), the new one's (0.65 mV) and the old first-order error, which moves a reading by a whole step where a threshold sits near a test level. The rows hold with the new figures: threshold_error_adder 17.5 mV at fast (17.2 before), threshold_cm_below 48.2 mV and threshold_cm_above 40.2 mV at slow (40.4 before, a margin of 0.2 mV that the first-order error had widened by 0.34 mV).
 
 | comparator_adder at fast | threshold_error_mv, old deck | new deck | largest threshold difference | thresholds more than 0.7 mV apart |
 |---|---|---|---|---|
