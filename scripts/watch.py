@@ -47,18 +47,21 @@ class Watch:
         self.seen = {}
         self.reported = set()
         self.start = time.monotonic()
-        # a log older than this command is a leftover of an earlier run in OUT
-        self.since = time.time()
+        # a log present at the start with the same mtime is a leftover of an earlier run in OUT;
+        # a file's mtime comes from the kernel's coarse clock, which can lag time.time() by a
+        # tick, so a log written just after the start is not told by comparing with the clock
+        self.before = dict(self.logs())
 
-    def poll(self):
+    def logs(self):
         for path in sorted(glob.glob(os.path.join(self.spec, "**", "run.log"), recursive=True)):
-            if path in self.reported:
-                continue
             try:
-                mtime = os.path.getmtime(path)
+                yield path, os.path.getmtime(path)
             except OSError:
                 continue
-            if mtime < self.since or self.seen.get(path) == mtime:
+
+    def poll(self):
+        for path, mtime in self.logs():
+            if path in self.reported or self.before.get(path) == mtime or self.seen.get(path) == mtime:
                 continue
             self.seen[path] = mtime
             result = state(tail(path))

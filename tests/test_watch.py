@@ -28,3 +28,12 @@ def test_a_line_for_each_run_once(tmp_path, capsys):
 
 def test_the_command_status_passes_through(tmp_path):
     assert watch.main(["watch.py", str(tmp_path), "--", "sh", "-c", "exit 3"]) == 3
+
+
+def test_a_leftover_log_is_not_reported(tmp_path, capsys):
+    runs = tmp_path / "spec" / "modulator" / "tt_level_0.0"
+    runs.mkdir(parents=True)
+    (runs / "run.log").write_text("Note: Simulation executed from .control section\n")
+    seen = watch.Watch(str(tmp_path))
+    seen.poll()
+    assert capsys.readouterr().out == ""

@@ -97,6 +97,8 @@ The modulator-level decks spend nine tenths of their analysis time loading the d
 
 A 5 ns maximum step in int1_step and int2_step halved their time and kept retention and gain within 2e-4, but moved int2's common-mode overshoot at fast from 0.013 % to 1.3 % and int1's from 0.13 % to 0.49 %, so those decks keep their 1 ns step.
 
+The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took a log as a leftover of an earlier run when its mtime lay before the clock read at the start, and a file's mtime comes from the kernel's coarse clock, which can lag that reading by a tick, so a log written just after the start was missed (tests/test_watch.py, a line for each run once). The script now keeps the mtime of each log present at the start and takes a log as new when it was not there or its mtime changed; a test holds that a leftover log is not reported.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
