@@ -69,7 +69,9 @@ CI (.ci/run) prints the analysis time of every ngspice run. The table sums them 
 | adder_alone, comparator_alone | 2 | their own configurations | 4 and 10 | 0.3 |
 | total | | | | 280.7 |
 
-With eight to twelve runs at once on this machine, the decks of 3091873 took 629 to 914 s a modulator run, 77 to 106 s a comparator sample, about 440 s a comparator_adder sample and 1196 to 1502 s an agreement transistor run (doc/failures.md, Simulation time). The total is still above the 160 CPU minutes that fill the 30-minute aim. The comparator_adder and modulator decks hold the total up. No CI run restricted to two cores has been made: at 281 CPU minutes it would take about 2.5 hours on this machine, over CI's two-hour limit.
+With eight to twelve runs at once on this machine, the decks of 3091873 took 629 to 914 s a modulator run, 77 to 106 s a comparator sample, about 440 s a comparator_adder sample and 1196 to 1502 s an agreement transistor run (doc/failures.md, Simulation time). The total is still above the 160 CPU minutes that fill the 30-minute aim. The comparator_adder and modulator decks hold the total up, and the agreement's transistor run (629 to 750 s in the CI run of a25b0e7) is over the 12 CPU minutes that one run may take.
+
+CI on a clean clone of a25b0e7 (`bash .ci/run`, empty HOME, nothing else on the 8 cores) ended with exit 0 in 42.2 minutes, SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows and 4 of 4 faults, every figure in its report the same as in the run of 3fae4b7, with 270.4 CPU minutes of ngspice analysis: comparator_adder 83.8, modulator 66.3, model_agreement 44.1, comparator 43.4, idle 10.0, startup 10.2, the step decks 8.9, model_sndr 3.4, the alone decks 0.4. The same decks took 4 % less than in the run of 3fae4b7, with no deck changed between the two. Looser solver settings for the modulator-level decks (trtol 14, a 100 ns maximum step) took a quarter to a third off a run but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). No CI run restricted to two cores has been made: at 270 CPU minutes the ngspice runs alone would take about 2.3 hours on two cores of this machine, over CI's two-hour limit.
 
 ## The modulator on a tone
 
