@@ -54,24 +54,24 @@ The model takes its parameters from block runs on the netlist under test at the 
 
 ## CI time
 
-CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of 3fae4b7, eight runs at once on 8 cores of an AMD EPYC (family 23). This machine runs the same decks about twice as slowly as the one of the CI run of 3091873 (a modulator run of that commit's deck took 629 to 914 s here with eight runs at once, against about 347 s there), so the totals of the two machines do not compare directly. The fault runs are not in the list.
+CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of a25b0e7, eight runs at once on 8 cores of an AMD EPYC (family 23), nothing else on the machine. This machine runs the same decks about twice as slowly as the one of the CI run of 3091873 (a modulator run of that commit's deck took 629 to 914 s here with eight runs at once, against about 347 s there), so the totals of the two machines do not compare directly. The fault runs are not in the list.
 
 | Bench | Runs | Each run | Seconds a run | CPU minutes |
 |---|---|---|---|---|
-| comparator_adder | 43 | 7 runs of 8 clocks (the nominal at three corners and 40 samples at fast) | 118 | 84.9 |
-| modulator | 9 | 144 clocks | 467 | 70.1 |
-| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 34 | 46.4 |
-| model_agreement | 3 | 272 clocks and five block decks | 903 | 45.2 |
-| idle | 1 | 272 clocks | 641 | 10.7 |
-| startup | 3 | 1 us ramp and 48 clocks | 212 | 10.6 |
-| int1_step, int2_step, adder_step | 9 | a step sequence | 23 to 89 | 8.7 |
-| model_sndr | 1 | five block decks | 230 | 3.8 |
-| adder_alone, comparator_alone | 2 | their own configurations | 4 and 10 | 0.3 |
-| total | | | | 280.7 |
+| comparator_adder | 43 | 7 runs of 8 clocks (the nominal at three corners and 40 samples at fast) | 117 | 83.8 |
+| modulator | 9 | 144 clocks | 442 | 66.3 |
+| model_agreement | 3 | 272 clocks and five block decks | 881 | 44.1 |
+| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 32 | 43.4 |
+| startup | 3 | 1 us ramp and 48 clocks | 204 | 10.2 |
+| idle | 1 | 272 clocks | 600 | 10.0 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 20 to 91 | 8.9 |
+| model_sndr | 1 | five block decks | 204 | 3.4 |
+| adder_alone, comparator_alone | 2 | their own configurations | 7 and 17 | 0.4 |
+| total | | | | 270.4 |
 
 With eight to twelve runs at once on this machine, the decks of 3091873 took 629 to 914 s a modulator run, 77 to 106 s a comparator sample, about 440 s a comparator_adder sample and 1196 to 1502 s an agreement transistor run (doc/failures.md, Simulation time). The total is still above the 160 CPU minutes that fill the 30-minute aim. The comparator_adder and modulator decks hold the total up, and the agreement's transistor run (629 to 750 s in the CI run of a25b0e7) is over the 12 CPU minutes that one run may take.
 
-CI on a clean clone of a25b0e7 (`bash .ci/run`, empty HOME, nothing else on the 8 cores) ended with exit 0 in 42.2 minutes, SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows and 4 of 4 faults, every figure in its report the same as in the run of 3fae4b7, with 270.4 CPU minutes of ngspice analysis: comparator_adder 83.8, modulator 66.3, model_agreement 44.1, comparator 43.4, idle 10.0, startup 10.2, the step decks 8.9, model_sndr 3.4, the alone decks 0.4. The same decks took 4 % less than in the run of 3fae4b7, with no deck changed between the two. Looser solver settings for the modulator-level decks (trtol 14, a 100 ns maximum step) took a quarter to a third off a run but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). No CI run restricted to two cores has been made: at 270 CPU minutes the ngspice runs alone would take about 2.3 hours on two cores of this machine, over CI's two-hour limit.
+CI on a clean clone of a25b0e7 (`bash .ci/run`, empty HOME, nothing else on the 8 cores) ended with exit 0 in 42.2 minutes, SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows and 4 of 4 faults, every figure in its report the same as in the run of 3fae4b7, with the 270.4 CPU minutes of the table. The same decks took 280.7 CPU minutes in the CI run of 3fae4b7, with no deck changed between the two. Looser solver settings for the modulator-level decks (trtol 14, a 100 ns maximum step) took a quarter to a third off a run but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). No CI run restricted to two cores has been made: at 270 CPU minutes the ngspice runs alone would take about 2.3 hours on two cores of this machine, over CI's two-hour limit.
 
 ## The modulator on a tone
 

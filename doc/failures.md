@@ -93,7 +93,7 @@ The modulator, idle and agreement decks moved from reltol 1e-3 to 3e-3 on KLU, s
 
 CI on a clean clone of 3fae4b7 with these decks passed in 42.3 minutes on 8 cores with 280.7 CPU minutes of ngspice analysis (the README, CI time), still above the 160 of the aim; the comparator_adder samples (84.9) and the modulator runs (70.1) hold it up. The start-up deck's change saved little (176 to 197 s a run before, 153 to 180 s after, side by side).
 
-The modulator-level decks spend nine tenths of their analysis time loading the devices (a 24-clock run at tt and 0 FS: 40.2 of 44.6 s, 15916 iterations over 4712 time points, 525 of them rejected), so only fewer time points or iterations make them faster. On 24 clocks, trtol 14 took 12 % fewer time points and no maximum step (100 ns) 12 % fewer; abstol 1e-10 and vntol 1e-4 changed nothing and Gear 2 took 43 % more. On whole copies of the CI run folders of 3fae4b7, eight at once: trtol 14 with a 100 ns maximum step gave the same 128 codes at fast -0.5 and +0.5 FS in 267 and 274 s (459 and 396 s in CI), but stopped with "timestep too small" at vcm at slow -0.5 FS (28.7 us) and in the agreement runs at tt -0.5 FS (41.2 us) and +0.5 FS (99.8 us). trtol 14 with the 10 ns step kept gave the same codes in seven modulator runs, in 266 to 394 s against 396 to 517 s, but stopped at tt -0.5 FS at 29.47 us, in the modulator and the agreement run alike. These are the stops of design review R3, which wait for the decision path that holds the DAC until both comparators are valid, so the modulator-level decks keep trtol 7 and the 10 ns step: at today's decision path the settings that would bring the total toward 160 CPU minutes stop runs. The agreement's transistor run takes 699 to 758 s in CI, over the 12 CPU minutes that a single run may take; it is 272 clocks from one start and cannot be split without a saved state.
+The modulator-level decks spend nine tenths of their analysis time loading the devices (a 24-clock copy of the tt 0 FS run folder of the CI run of 3fae4b7, `rusage all`: 40.2 of 44.6 s, 15916 iterations over 4712 time points, 525 of them rejected), so only fewer time points or iterations make them faster. On 24 clocks, trtol 14 took 12 % fewer time points and no maximum step (100 ns) 12 % fewer; abstol 1e-10 and vntol 1e-4 changed nothing and Gear 2 took 43 % more. On whole copies of the CI run folders of 3fae4b7, eight at once: trtol 14 with a 100 ns maximum step gave the same 128 codes at fast -0.5 and +0.5 FS in 267 and 274 s (459 and 396 s in CI), but stopped with "timestep too small" at vcm at slow -0.5 FS (28.7 us) and in the agreement runs at tt -0.5 FS (41.2 us) and +0.5 FS (99.8 us). trtol 14 with the 10 ns step kept gave the same codes in seven modulator runs, in 266 to 394 s against 396 to 517 s, but stopped at tt -0.5 FS at 29.47 us, in the modulator and the agreement run alike. These are the stops of design review R3, which wait for the decision path that holds the DAC until both comparators are valid, so the modulator-level decks keep trtol 7 and the 10 ns step: at today's decision path the settings that would bring the total toward 160 CPU minutes stop runs. The agreement's transistor run takes 699 to 758 s in CI, over the 12 CPU minutes that a single run may take; it is 272 clocks from one start and cannot be split without a saved state.
 
 A 5 ns maximum step in int1_step and int2_step halved their time and kept retention and gain within 2e-4, but moved int2's common-mode overshoot at fast from 0.013 % to 1.3 % and int1's from 0.13 % to 0.49 %, so those decks keep their 1 ns step.
 
