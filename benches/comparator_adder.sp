@@ -45,14 +45,19 @@ let vddv = v(vdd)[0]
 set vdd_v = "$&vddv"
 destroy all
 
-* Clocks 0 and 1 are warm-up. Test k (0 to 5) is judged at the strobe of clock k+2:
+* Clocks 0 and 1 are warm-up. Six tests run in turn, each on the clock after the one before, and
+* every test is a bisection of seven steps, so one run takes 42 test clocks in sequence, with no
+* warm-up clocks between the steps (a run a step took 56 clocks). From the second step on, test 0
+* follows test 5, so the adder comes to it from the other sign and the other common mode.
+* Against a run a step it took 17 % fewer iterations and read threshold_error_mv within 0.25 mV
+* at fast, nominal and samples 1 to 6 (doc/failures.md, Simulation time).
 * x2 carries the differential level, which the adder passes in p1, and x1 carries a
 * common-mode shift, which the adder samples in p2r and passes at about 0.6. Both
 * change at 250 ns of the clock before. Tests 0 and 1 take comparator A and B with
 * the output common mode pulled low, 2 and 3 at the adder's own, 4 and 5 pulled high.
-* Each run takes one bisection step of all six tests on the x2 level and reads the
-* adder's output at every strobe. The threshold the loop sees is the mean of the
-* outputs read at the two ends of the last bracket.
+* The run stops 5 ns into the clock after each test, reads its decision and the adder's
+* output at its strobe, and sets the test's next level, six clocks on. The threshold the
+* loop sees is the mean of the outputs read at the two ends of the last bracket.
 * The x2 gain is 1.04 to 1.14 over the corners, so a bracket 72 mV either side of
 * nominal/1.09 on x2 spans at least 65 mV either side of nominal at the output; a
 * threshold beyond it reads at least 65 mV off and fails the row. Seven steps leave
@@ -75,89 +80,110 @@ let cmlo = unitvec(6)
 let cmhi = unitvec(6)
 let tested_lo = 0*unitvec(6)
 let tested_hi = 0*unitvec(6)
-let step = 0
-while step lt 7
-  let mid = (lo + hi)/2
-  let idle = $vdd_v/2
-  let k = 0
-  while k lt 6
-    let level = idle + mid[k]/2
-    set xp$&k = "$&level"
-    let level = idle - mid[k]/2
-    set xn$&k = "$&level"
-    let level = idle + shift[k]
-    set cm$&k = "$&level"
-    let edge = (k + 1)*period + 250e-9
-    set t$&k = "$&edge"
-    let edge = edge + 1e-9
-    set e$&k = "$&edge"
-    let k = k + 1
+let idle = $vdd_v/2
+* clocks 2 to 43: test k of step s on clock 2 + 6 s + k
+let last = 2 + 6*6 + 5
+let nslot = last - 1
+* PWL points: the idle level from 0, then each clock's level from 250 ns of the clock before
+let npw = 2 + 4*nslot + 2
+let pwp = unitvec(npw)*idle
+let pwn = unitvec(npw)*idle
+let pwc = unitvec(npw)*idle
+let pwp[0] = 0
+let pwn[0] = 0
+let pwc[0] = 0
+let j = 0
+while j lt nslot
+  let c = j + 2
+  let edge = (c - 1)*period + 250e-9
+  let pwp[2 + 4*j] = edge
+  let pwn[2 + 4*j] = edge
+  let pwc[2 + 4*j] = edge
+  let edge = edge + 1e-9
+  let pwp[4 + 4*j] = edge
+  let pwn[4 + 4*j] = edge
+  let pwc[4 + 4*j] = edge
+  let level = idle + shift[(c - 2) % 6]
+  let pwc[5 + 4*j] = level
+  let pwc[7 + 4*j] = level
+  let j = j + 1
+end
+let pwp[2 + 4*nslot] = last*period + 1e-6
+let pwn[2 + 4*nslot] = last*period + 1e-6
+let pwc[2 + 4*nslot] = last*period + 1e-6
+* the first step's levels
+let k = 0
+while k lt 6
+  let mid = (lo[k] + hi[k])/2
+  let pwp[5 + 4*k] = idle + mid/2
+  let pwp[7 + 4*k] = idle + mid/2
+  let pwn[5 + 4*k] = idle - mid/2
+  let pwn[7 + 4*k] = idle - mid/2
+  let k = k + 1
+end
+alter @vx2p[pwl] = pwp
+alter @vx2n[pwl] = pwn
+alter @vx1p[pwl] = pwc
+alter @vx1n[pwl] = pwc
+
+let i = 0
+while i lt 42
+  let s = floor(i/6)
+  let k = i % 6
+  let c = 2 + 6*s + k
+  let tstop = (c + 1)*period + 5e-9
+  if i eq 0
+    stop when time > $&tstop
+    let tfinal = (last + 1)*period + 10e-9
+    tran 1n $&tfinal 0 5n uic
+  else
+    delete all
+    stop when time > $&tstop
+    resume
   end
-  alter @vx2p[pwl] = [ 0 $&idle $t0 $&idle $e0 $xp0 $t1 $xp0 $e1 $xp1 $t2 $xp1 $e2 $xp2 $t3 $xp2 $e3 $xp3 $t4 $xp3 $e4 $xp4 $t5 $xp4 $e5 $xp5 4u $xp5 ]
-  alter @vx2n[pwl] = [ 0 $&idle $t0 $&idle $e0 $xn0 $t1 $xn0 $e1 $xn1 $t2 $xn1 $e2 $xn2 $t3 $xn2 $e3 $xn3 $t4 $xn3 $e4 $xn4 $t5 $xn4 $e5 $xn5 4u $xn5 ]
-  alter @vx1p[pwl] = [ 0 $&idle $t0 $&idle $e0 $cm0 $t1 $cm0 $e1 $cm1 $t2 $cm1 $e2 $cm2 $t3 $cm2 $e3 $cm3 $t4 $cm3 $e4 $cm4 $t5 $cm4 $e5 $cm5 4u $cm5 ]
-  alter @vx1n[pwl] = [ 0 $&idle $t0 $&idle $e0 $cm0 $t1 $cm0 $e1 $cm1 $t2 $cm1 $e2 $cm2 $t3 $cm2 $e3 $cm3 $t4 $cm3 $e4 $cm4 $t5 $cm4 $e5 $cm5 4u $cm5 ]
-  tran 1n 3.1u 0 5n uic
-  let y = v(yp) - v(yn)
-  let ycm = (v(yp) + v(yn))/2 - $vdd_v/2
+  if k % 2
+    let out = v(b)
+  else
+    let out = v(a)
+  end
   let clock = floor(time/period)
   let late = (time - period*clock) gt 300e-9
-  let k = 0
-  while k lt 6
-    let window = late*(clock eq k + 2)
-    if k % 2
-      let out = v(b)
-    else
-      let out = v(a)
-    end
-    let level = mean(window*out)/mean(window)
-    set d$&k = "$&level"
-    let ts = (k + 2)*period + 171e-9
-    meas tran ys$&k find y at=$&ts
-    meas tran cms$&k find ycm at=$&ts
-    let level = ys$&k
-    set y$&k = "$&level"
-    let level = cms$&k
-    set c$&k = "$&level"
-    let k = k + 1
-  end
-  setplot const
-  destroy all
-
+  let window = late*(clock eq c)
+  let dk = mean(window*out)/mean(window)
+  let ts = c*period + 171e-9
+  meas tran ysk find v(yp) at=$&ts
+  meas tran ynk find v(yn) at=$&ts
+  let yk = ysk - ynk
+  let cmk = (ysk + ynk)/2 - $vdd_v/2
+  let mid = (lo[k] + hi[k])/2
   * A is high above its threshold, B below its own
-  let decided = unitvec(6)
-  let decided[0] = $d0 gt $vdd_v/2
-  let decided[1] = $d1 gt $vdd_v/2
-  let decided[2] = $d2 gt $vdd_v/2
-  let decided[3] = $d3 gt $vdd_v/2
-  let decided[4] = $d4 gt $vdd_v/2
-  let decided[5] = $d5 gt $vdd_v/2
-  let above = decided eq (polarity gt 0)
-  let ymid = unitvec(6)
-  let ymid[0] = $y0
-  let ymid[1] = $y1
-  let ymid[2] = $y2
-  let ymid[3] = $y3
-  let ymid[4] = $y4
-  let ymid[5] = $y5
-  let cmmid = unitvec(6)
-  let cmmid[0] = $c0
-  let cmmid[1] = $c1
-  let cmmid[2] = $c2
-  let cmmid[3] = $c3
-  let cmmid[4] = $c4
-  let cmmid[5] = $c5
-  let hi = above*mid + (1 - above)*hi
-  let yhi = above*ymid + (1 - above)*yhi
-  let cmhi = above*cmmid + (1 - above)*cmhi
-  let tested_hi = above + (1 - above)*tested_hi
-  let lo = (1 - above)*mid + above*lo
-  let ylo = (1 - above)*ymid + above*ylo
-  let cmlo = (1 - above)*cmmid + above*cmlo
-  let tested_lo = (1 - above) + above*tested_lo
-  let step = step + 1
+  let above = (dk gt $vdd_v/2) eq (polarity[k] gt 0)
+  if above
+    let hi[k] = mid
+    let yhi[k] = yk
+    let cmhi[k] = cmk
+    let tested_hi[k] = 1
+  else
+    let lo[k] = mid
+    let ylo[k] = yk
+    let cmlo[k] = cmk
+    let tested_lo[k] = 1
+  end
+  * the test's next level, set from 250 ns of the clock before its next turn
+  if s lt 6
+    let j = c + 4
+    let mid = (lo[k] + hi[k])/2
+    let pwp[5 + 4*j] = idle + mid/2
+    let pwp[7 + 4*j] = idle + mid/2
+    let pwn[5 + 4*j] = idle - mid/2
+    let pwn[7 + 4*j] = idle - mid/2
+    alter @vx2p[pwl] = pwp
+    alter @vx2n[pwl] = pwn
+  end
+  let i = i + 1
 end
 
+setplot const
 * A threshold beyond the bracket was tested from one side only: read the end tested
 let both = tested_lo*tested_hi
 let threshold = both*(ylo + yhi)/2 + (1 - both)*(tested_lo*ylo + tested_hi*yhi)

@@ -18,9 +18,11 @@ Xdut inp inn vcm p1 p1d p2 p2d p2r code_du code_dd vdd vddd 0 begam_modulator
 
 .tran 1n {ramp + 48*390.625n} 0 10n uic
 .control
-* Gear at reltol 3e-3 on KLU with a 0.1 fC charge tolerance, as the modulator decks but for the method
+* Trapezoidal at reltol 3e-3 on KLU with a 0.1 fC charge tolerance, as the modulator decks: against
+* Gear it read 1 clock at every corner, both settled common modes within 0.7 mV, in two thirds of
+* the time (doc/failures.md, Simulation time)
 option klu
-option reltol=3e-3 chgtol=1e-16
+option reltol=3e-3 method=trap chgtol=1e-16
 save v(vdd) v(p1) v(p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
 wrdata startup.txt v(vdd) v(p1) v(p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
