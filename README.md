@@ -54,24 +54,24 @@ The model takes its parameters from block runs on the netlist under test at the 
 
 ## CI time
 
-CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of a25b0e7, eight runs at once on 8 cores of an AMD EPYC (family 23), nothing else on the machine. This machine runs the same decks about twice as slowly as the one of the CI run of 3091873 (a modulator run of that commit's deck took 629 to 914 s here with eight runs at once, against about 347 s there), so the totals of the two machines do not compare directly. The fault runs are not in the list.
+CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of 3b4a491 on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on an AMD EPYC (family 23), nothing else on the machine. The fault runs are not in the list.
 
 | Bench | Runs | Each run | Seconds a run | CPU minutes |
 |---|---|---|---|---|
-| comparator_adder | 43 | 7 runs of 8 clocks (the nominal at three corners and 40 samples at fast) | 117 | 83.8 |
-| modulator | 9 | 144 clocks | 442 | 66.3 |
-| model_agreement | 3 | 272 clocks and five block decks | 881 | 44.1 |
-| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 32 | 43.4 |
-| startup | 3 | 1 us ramp and 48 clocks | 204 | 10.2 |
-| idle | 1 | 272 clocks | 600 | 10.0 |
-| int1_step, int2_step, adder_step | 9 | a step sequence | 20 to 91 | 8.9 |
-| model_sndr | 1 | five block decks | 204 | 3.4 |
-| adder_alone, comparator_alone | 2 | their own configurations | 7 and 17 | 0.4 |
-| total | | | | 270.4 |
+| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast) | 83 | 59.6 |
+| modulator | 9 | 144 clocks | 361 | 54.1 |
+| model_agreement | 3 | 272 clocks and five block decks | 853 | 42.6 |
+| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 29 | 39.5 |
+| idle | 1 | 272 clocks | 557 | 9.3 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 23 to 83 | 8.5 |
+| startup | 3 | 1 us ramp and 48 clocks | 102 | 5.1 |
+| model_sndr | 1 | five block decks | 199 | 3.3 |
+| adder_alone, comparator_alone | 2 | their own configurations | 5 and 11 | 0.3 |
+| total | | | | 222.2 |
 
-With eight to twelve runs at once on this machine, the decks of 3091873 took 629 to 914 s a modulator run, 77 to 106 s a comparator sample, about 440 s a comparator_adder sample and 1196 to 1502 s an agreement transistor run (doc/failures.md, Simulation time). The total is still above the 160 CPU minutes that fill the 30-minute aim. The comparator_adder and modulator decks hold the total up, and the agreement's transistor run (629 to 750 s in the CI run of a25b0e7) is over the 12 CPU minutes that one run may take.
+That run ended with exit 0 in 7774 s (2 h 10 min), 9.6 minutes over CI's two-hour limit: SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows, 4 of 4 faults, signoff/pending empty, and every figure of the begam report the same as in the CI run of a25b0e7 but the four comparator_adder rows, which the one-transient search moved (threshold_error_adder 17.478 to 17.228 mV, threshold_error_adder_mismatch 50.285 to 50.338 mV, threshold_cm_below 48.213 to 48.26 mV, threshold_cm_above 40.22 to 41.32 mV at slow; doc/failures.md, Simulation time). The modulator and agreement runs gave the same codes as in that run.
 
-CI on a clean clone of a25b0e7 (`bash .ci/run`, empty HOME, nothing else on the 8 cores) ended with exit 0 in 42.2 minutes, SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows and 4 of 4 faults, every figure in its report the same as in the run of 3fae4b7, with the 270.4 CPU minutes of the table. The same decks took 280.7 CPU minutes in the CI run of 3fae4b7, with no deck changed between the two. Looser solver settings for the modulator-level decks (trtol 14, a 100 ns maximum step) took a quarter to a third off a run but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). No CI run restricted to two cores has been made: at 270 CPU minutes the ngspice runs alone would take about 2.3 hours on two cores of this machine, over CI's two-hour limit.
+The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 CPU minutes. Load alone moves the figures: the decks that did not change ran 8 to 18 % faster with two runs at once (a modulator run 442 against 361 s, a comparator sample 32 against 29 s), so of the 48 minutes saved, the comparator_adder search in one transient (117 against 83 s a sample) and the start-up deck on trapezoidal integration (204 against 102 s a run) account for 29.5, part of that from the lighter load too (side by side, 17 % and 43 % fewer Newton iterations), and the rest comes from the lighter load. The total is still above the 160 CPU minutes of the aim, and the modulator-level decks (modulator, idle, agreement: 106 CPU minutes) hold it up: looser solver settings took a quarter to a third off their runs but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). The agreement's transistor run (629 to 733 s in this run) is still over the 12 CPU minutes that one run may take at -0.5 FS.
 
 ## The modulator on a tone
 

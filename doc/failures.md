@@ -97,7 +97,7 @@ The modulator-level decks spend nine tenths of their analysis time loading the d
 
 A 5 ns maximum step in int1_step and int2_step halved their time and kept retention and gain within 2e-4, but moved int2's common-mode overshoot at fast from 0.013 % to 1.3 % and int1's from 0.13 % to 0.49 %, so those decks keep their 1 ns step.
 
-comparator_adder now runs its seven bisection steps in one transient: the run stops 5 ns into the clock after each test, reads the decision and the adder's output at the strobe, and alters the x2 sources for that test's next turn six clocks on (`stop when`, `alter` of the PWL values with fixed edge times, `resume`). That takes 2 + 42 clocks against 7 runs of 8, with two warm-up clocks from `uic` in each. Side by side on a copy of the fast run folder of the CI run of a25b0e7 (`rusage all`, two runs at once), the run took 74009 Newton iterations against 88990 (-17 %) and 87 to 95 s against 106 to 110 s. Over the nominal at all three corners and the 40 samples at fast (copies of that CI run's folders, five runs at once), 241 of 258 thresholds lie within 0.33 mV of the separate runs and three more (at slow) within 0.58 mV; 14 moved by one bisection step (0.89 to 1.36 mV: the seven steps read a threshold to within 0.65 mV, so two readings of one threshold may differ by 1.3 mV). threshold_error_mv moved by at most 0.25 mV at the nominal fast corner and in samples 1 to 6 (sample 6 read two of its thresholds one step higher, which its worst one does not include), by at most 0.95 mV in any of the 43 runs, and the mismatch row's worst from 50.285 to 50.338 mV (sample 23). From the second step on, test 0 follows test 5 instead of a warm-up clock at zero input, so the adder comes to it from the other sign and the other common mode; test 0 reads 0.08 to 0.33 mV higher in 37 of the 40 samples, inside the bisection's resolution (the other three moved one step down). A version with an idle clock before each step's test 0 kept every test's clock before as it was, moved 13 thresholds by one step as well, and saved only 7 % of the iterations (82385), so the deck has no idle clock.
+comparator_adder now runs its seven bisection steps in one transient: the run stops 5 ns into the clock after each test, reads the decision and the adder's output at the strobe, and alters the x2 sources for that test's next turn six clocks on (`stop when`, `alter` of the PWL values with fixed edge times, `resume`). That takes 2 + 42 clocks against 7 runs of 8, with two warm-up clocks from `uic` in each. Side by side on a copy of the fast run folder of the CI run of a25b0e7 (`rusage all`, two runs at once), the run took 74009 Newton iterations against 88990 (-17 %) and 87 to 95 s against 106 to 110 s. Over the nominal at all three corners and the 40 samples at fast (copies of that CI run's folders, five runs at once), 241 of 258 thresholds lie within 0.33 mV of the separate runs and three more (at slow) within 0.58 mV; 14 moved by one bisection step (0.89 to 1.36 mV: the seven steps read a threshold to within 0.65 mV, so two readings of one threshold may differ by 1.3 mV). threshold_error_mv moved by at most 0.25 mV at the nominal fast corner and in samples 1 to 6 (sample 6 read two of its thresholds one step higher, which its worst one does not include), by at most 0.95 mV in any of the 43 runs, and the mismatch row's worst from 50.285 to 50.338 mV (sample 23). The common-mode figures moved by at most 0.17 mV at fast and by up to 1.7 mV at slow (threshold_cm_above 40.22 to 41.32 mV, as the CI run of 3b4a491 gives it). From the second step on, test 0 follows test 5 instead of a warm-up clock at zero input, so the adder comes to it from the other sign and the other common mode; test 0 reads 0.08 to 0.33 mV higher in 37 of the 40 samples, inside the bisection's resolution (the other three moved one step down). A version with an idle clock before each step's test 0 kept every test's clock before as it was, moved 13 thresholds by one step as well, and saved only 7 % of the iterations (82385), so the deck has no idle clock.
 
 The comparator bench in one transient in the same way (clock 0 at zero input, then 42 test clocks) read test 0 (comparator A, common mode 40 mV low) 1 to 3 mV lower in 80 of its 81 runs at slow (0 and 85 C): with test 5 before it (B, 40 mV high, -VDD/6) instead of the zero-input clock, the comparator remembers the clock before by that much. Tests 1 to 5 moved by one 1 mV step in 8 of 405 thresholds, the worst threshold error stayed 51.5 mV and the worst decision time 7.05 ns, and the 81 runs took 1683 s against 1691 s, since each of the old seven runs is only seven clocks with no warm-up. The criterion of 0.25 mV is missed and nothing is saved, so the comparator bench keeps a run a step. The memory of the clock before is a property of the comparator that the decision path mend (the DAC that waits for its decision) is to take into its threshold benches.
 
