@@ -42,8 +42,8 @@ Xch vrefh 0 cap_cmim w=20u l=20u
 Xcl vrefl 0 cap_cmim w=20u l=20u
 
 Xadder up un x1p x1n x2p x2n outp outn vcm p1 p1b p2r p2rb vdd 0 begam_adder
-Xcmpa outp outn vrefh vrefl clkc a ab vdd 0 begam_comparator
-Xcmpb outn outp vrefh vrefl clkc b bb vdd 0 begam_comparator
+Xcmpa outp outn vrefh vrefl clkc a ab va vdd 0 begam_comparator
+Xcmpb outn outp vrefh vrefl clkc b bb vb vdd 0 begam_comparator
 
 .control
 save v(outp) v(outn) v(vdd)

@@ -69,7 +69,7 @@ Rx1n x1ns x1n 5k
 * loop filter stages and quantizer
 Xint2  x1p x1n x2p x2n vcm p1 p1b p2 p2b p2d p2db vdd 0 begam_int2
 Xadder up un x1p x1n x2p x2n outp outn vcm p1 p1b p2r p2rb vdda 0 begam_adder
-Xq outp outn clkc a b vdd 0 begam_quantizer
+Xq outp outn clkc a b va vb vdd 0 begam_quantizer
 
 .control
 save v(outp) v(outn) v(x2p) v(x2n) v(up) v(un) v(x1p) v(x1n) v(vdd) vdda#branch

@@ -22,8 +22,8 @@ Xclk clk clkr vddd 0 sg13g2_buf_2
 
 * quantizer
 Xladder vrefh vrefl vdd 0 begam_ladder
-Xcmpa yp yn vrefh vrefl clk a ab vddc 0 begam_comparator
-Xcmpb yn yp vrefh vrefl clk b bb vddc 0 begam_comparator
+Xcmpa yp yn vrefh vrefl clk a ab va vddc 0 begam_comparator
+Xcmpb yn yp vrefh vrefl clk b bb vb vddc 0 begam_comparator
 
 .control
 * Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance, as comparator_adder: all 80 samples

@@ -30,7 +30,7 @@ Rx2p x2ps x2p 5k
 Rx2n x2ns x2n 5k
 
 Xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2r p2rb vdd 0 begam_adder
-Xq yp yn clkc a b vdd 0 begam_quantizer
+Xq yp yn clkc a b va vb vdd 0 begam_quantizer
 
 .control
 * Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: the same search at reltol 1e-4 reads

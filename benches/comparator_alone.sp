@@ -25,7 +25,7 @@ Vclk clks 0 pulse(0 {vddd} 171n 1n 1n 218.125n 390.625n)
 Rclk clks clkr 50
 Xclk clk clkr vddd 0 sg13g2_buf_2
 
-Xcmp yp yn vrefh vrefl clk q qb vdd 0 begam_comparator
+Xcmp yp yn vrefh vrefl clk q qb valid vdd 0 begam_comparator
 
 .control
 option rshunt=1e12

@@ -23,7 +23,7 @@ Xba a ar vddd 0 sg13g2_buf_2
 Xbb b br vddd 0 sg13g2_buf_2
 
 * the decoder is gated by p2dt, as in the modulator
-Xdecoder a b p2dt du dn dd dub dnb ddb code_du code_dd vddd 0 begam_decoder
+Xdecoder a b vddd vddd p2dt du dn dd dub dnb ddb code_du code_dd vddd 0 begam_decoder
 Xdac botp botn du dn dd dub dnb ddb vcm vdd 0 begam_dac
 
 * CS1 and wire on each plate

@@ -31,7 +31,7 @@ Xclocks p1 p1d p2 p2d p2r p1t p1b p1dt p1db p2t p2b p2dt p2db p2rt p2rb clkc vdd
 
 * int1 with its DAC, loaded by int2 and the adder
 Xint1 inp inn botp botn x1p x1n vcm p1t p1b p1dt p1db p2t p2b vdd 0 begam_int1
-Xdecoder a b p2dt du dn dd dub dnb ddb code_du code_dd vddd 0 begam_decoder
+Xdecoder a b vddd vddd p2dt du dn dd dub dnb ddb code_du code_dd vddd 0 begam_decoder
 Xdac botp botn du dn dd dub dnb ddb vcm vdd 0 begam_dac
 Xint2 x1p x1n x2p x2n vcm p1t p1b p2t p2b p2dt p2db vdd 0 begam_int2
 Xadder inp inn x1p x1n x2p x2n yp yn vcm p1t p1b p2rt p2rb vdd 0 begam_adder

@@ -32,7 +32,7 @@ Xclocks p1 p1d p2 p2d p2r p1t p1b p1dt p1db p2t p2b p2dt p2db p2rt p2rb clkc vdd
 * int2 loaded by the adder and the quantizer
 Xint2 x1p x1n x2p x2n vcm p1t p1b p2t p2b p2dt p2db vdd 0 begam_int2
 Xadder up un x1p x1n x2p x2n yp yn vcm p1t p1b p2rt p2rb vdd 0 begam_adder
-Xquant yp yn clkc a b vdd 0 begam_quantizer
+Xquant yp yn clkc a b va vb vdd 0 begam_quantizer
 Xw3 x2p 0 cparasitic c=5f
 Xw4 x2n 0 cparasitic c=5f
 

@@ -28,9 +28,9 @@ Xint1 inp inn botp botn x1p x1n vcm p1t p1b p1dt p1db p2t p2b vint1 0 begam_int1
 Xint2 x1p x1n x2p x2n vcm p1t p1b p2t p2b p2dt p2db vint2 0 begam_int2
 Xadder inp inn x1p x1n x2p x2n yp yn vcm p1t p1b p2rt p2rb vadd 0 begam_adder
 Xladder vrefh vrefl vlad 0 begam_ladder
-Xcmpa yp yn vrefh vrefl clkc a ab vcmp 0 begam_comparator
-Xcmpb yn yp vrefh vrefl clkc b bb vcmp 0 begam_comparator
-Xdecoder a b p2dt du dn dd dub dnb ddb code_du code_dd vdec 0 begam_decoder
+Xcmpa yp yn vrefh vrefl clkc a ab va vcmp 0 begam_comparator
+Xcmpb yn yp vrefh vrefl clkc b bb vb vcmp 0 begam_comparator
+Xdecoder a b va vb p2dt du dn dd dub dnb ddb code_du code_dd vdec 0 begam_decoder
 Xdac botp botn du dn dd dub dnb ddb vcm vdac 0 begam_dac
 Xw1 x1p 0 cparasitic c=10f
 Xw2 x1n 0 cparasitic c=10f

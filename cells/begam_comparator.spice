@@ -1,21 +1,15 @@
-* begam_comparator: StrongARM with four separately tailed input branches, NAND SR latch
+* begam_comparator: StrongARM with four separately tailed input branches, a first stage below
+* the outputs' common-mode dip, NAND SR latch and a valid output
 *
-* signoff sim signoff/begam.toml comparator (schematic, 20 kOhm and 50 fF per input):
-*   --corner slow --samples 40    threshold error at most 30.9 mV at 0 C (38 of 40 samples ran,
-*                                 two stopped on "timestep too small") and 35.9 mV at 85 C (40 of 40),
-*                                 decision time at most 4.8 ns at 0 C and 4.0 ns at 85 C
-*   --corner slow --samples 0     threshold error 6.4 mV, decision time 4.6 ns, energy 99 fJ
-*   --corner tt --samples 0       threshold error 7.4 mV, decision time 2.9 ns, energy 141 fJ
-*   --corner fast --samples 0     threshold error 18.1 mV, decision time 1.9 ns, energy 276 fJ
-*
-* Drawn (layout/begam_comparator.tcl, 15 x 70 um) and extracted:
-*   signoff run signoff/begam.toml, comparator at slow, 40 samples at 0 and 85 C:
-*                                 threshold error at most 35.9 mV, decision time at most 7.0 ns
-*   the same run, comparator at tt: energy 190 fJ (over the 150 fJ stretch row; the wiring
-*                                 adds about 50 fJ, mostly on clk, op and on)
-*   signoff sim signoff/begam_comparator.toml comparator_alone --corner tt:
-*                                 threshold error 10.3 mV, decision time 4.3 ns
-.subckt begam_comparator inp inn refp refn clk q qb vdd vss
+* Drawn (layout/begam_comparator.tcl, 15 x 74 um) and extracted, 20 kOhm and 50 fF per input,
+* signoff sim signoff/begam.toml comparator --samples 0:
+*   corner   threshold error (mV)   decision time (ns)   energy (fJ)
+*   tt       16.5                   7.8                  200
+*   slow     16.5                   11.1                 156
+*   fast     stopped on "timestep too small" in the fourth bisection step
+* The schematic at slow gives 20.5 mV, 7.9 ns and 132 fJ. The first stage's load on op and on
+* makes the decision slower than with the kit inverters (4.6 ns on the schematic at slow).
+.subckt begam_comparator inp inn refp refn clk q qb valid vdd vss
 
 * input branches
 * Every branch has its own degeneration and tail, so each is a near-linear V-to-I
@@ -57,15 +51,32 @@ Xpon on clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xpdp dp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xpdn dn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output buffers
-* The NAND inputs load op and on by an amount that depends on the latch state,
-* which gave more than 2 mV of hysteresis. The buffers load both sides alike.
-Xbop1 opb op  vdd vss sg13g2_inv_1
+* first stage
+* Both outputs fall together before they part, to the latch's trip point near the
+* threshold: 0.5 to 0.6 V at slow, where the kit inverters switch (0.573 V at slow,
+* 0.606 V at tt, 0.663 V at fast). These inverters switch below that dip: the long
+* nmos has the kit's reverse short-channel low Vt and out-drives the minimum pmos
+* 6.7 to 1, so the threshold is 0.393 V at slow 0 C, 0.349 V at slow 85 C, 0.366 V
+* at tt and 0.336 V at fast (DC sweep of this pair). Their gates load op and on by
+* 0.58 um^2 each, alike on both sides.
+Xsnp opb op vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+Xspp opb op vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+Xsnn onb on vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+Xspn onb on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+
+* second stage, active-low set and reset
 Xbop2 ops opb vdd vss sg13g2_inv_1
-Xbon1 onb on  vdd vss sg13g2_inv_1
 Xbon2 ons onb vdd vss sg13g2_inv_1
 
 * SR latch, set by op falling
 Xnq  q  ops qb vdd vss sg13g2_nand2_1
 Xnqb qb ons q  vdd vss sg13g2_nand2_1
+
+* valid: exactly one output has crossed and the latch agrees with it.
+* vp = opb and not qb, vn = onb and not q. If both crossed, q = qb = 1 and neither
+* term holds; while the latch is still turning, the old side's output blocks the term.
+* valid falls when clk precharges op and on.
+Xvp vp ops qb vdd vss sg13g2_nor2_1
+Xvn vn ons q  vdd vss sg13g2_nor2_1
+Xvo valid vp vn vdd vss sg13g2_or2_1
 .ends begam_comparator

@@ -1,4 +1,4 @@
-* begam_decoder: 1.5-bit code to DAC selects, gated by p2, break-before-make
+* begam_decoder: 1.5-bit code to DAC selects, gated by p2 and both comparators' valid, break-before-make
 *
 * signoff sim signoff/begam.toml dac (p2 from p2dt, begam_dac and 0.81 pF plates):
 *   corner   overlap (ns)   dead time min (ns)   decision to select max (ns)   select in p1 (ns)
@@ -6,7 +6,7 @@
 *   tt       0              0.238                0.685                         0
 *   fast     0              0.171                0.489                         0
 * A device counts as on 0.3 V past its off rail. With a = b = 1 every select stays below 5 uV.
-.subckt begam_decoder a b p2 du dn dd dub dnb ddb code_du code_dd vddd vss
+.subckt begam_decoder a b va vb p2 du dn dd dub dnb ddb code_du code_dd vddd vss
 
 * code
 Xia  an a vddd vss sg13g2_inv_1
@@ -27,10 +27,14 @@ Xfu  free_u dnb ddb ocode_u vddd vss sg13g2_and3_1
 Xfn  free_n dub ddb ocode_n vddd vss sg13g2_and3_1
 Xfd  free_d dub dnb ocode_d vddd vss sg13g2_and3_1
 
-* gating by p2
-Xgu  dub_i code_du p2 free_u vddd vss sg13g2_nand3_1
-Xgn  dnb_i code_dn p2 free_n vddd vss sg13g2_nand3_1
-Xgd  ddb_i code_dd p2 free_d vddd vss sg13g2_nand3_1
+* gating by p2 once both comparators are valid
+* A comparator's valid rises at least two gates after its latch output has settled (through
+* its other latch output, a nor2 and an or2), and this and3 adds two more, so the code
+* gates below (an inverter and an and2 or nor2 after a and b) have settled before p2v rises.
+Xp2v p2v p2 va vb vddd vss sg13g2_and3_1
+Xgu  dub_i code_du p2v free_u vddd vss sg13g2_nand3_1
+Xgn  dnb_i code_dn p2v free_n vddd vss sg13g2_nand3_1
+Xgd  ddb_i code_dd p2v free_d vddd vss sg13g2_nand3_1
 
 * drivers
 * The complement comes after the true output in both directions, so it is the one fed back.

@@ -270,18 +270,14 @@ lappend reach1(dn) 10.9
 lappend reach2(dp) 4.1
 lappend reach2(dn) 10.9
 
-# output buffers and SR latch, flipped so the row shares the vdd rail
-# The on buffers are mirrored so that op and on reach their first inverters
-# at mirrored places.
-set cells {sg13g2_inv_1 1.44 v sg13g2_inv_1 1.44 v sg13g2_nand2_1 1.92 v sg13g2_nand2_1 1.92 v
-           sg13g2_inv_1 1.44 180 sg13g2_inv_1 1.44 180}
+# second inverters and SR latch, flipped so the row shares the vdd rail
+set cells {sg13g2_inv_1 1.44 1.44 v sg13g2_nand2_1 2.88 1.92 v sg13g2_nand2_1 4.8 1.92 v
+           sg13g2_inv_1 6.72 1.44 180}
 set x0 2.7
-set xs $x0
-foreach {cell width turn} $cells {
+foreach {cell xs width turn} $cells {
     box 0 0 0 0
-    set xorigin [expr {$turn eq "v" ? $xs : $xs + $width}]
+    set xorigin [expr {$x0 + ($turn eq "v" ? $xs : $xs + $width)}]
     getcell $cell $turn child 0 0 parent ${xorigin}um ${yvss}um
-    set xs [expr {$xs + $width}]
 }
 proc cellpos {xlocal ylocal} {
     global x0 yvss
@@ -305,9 +301,7 @@ proc route {points} {
     }
 }
 
-# opb, ops, q, qb, ons, onb
-pin 0.97 1.685; pin 1.89 1.685
-route {0.97 1.685 1.89 1.685}
+# ops, q, qb, ons
 pin 2.41 2.4; pin 4.315 1.685
 route {2.41 2.4 4.315 2.4 4.315 1.685}
 pin 3.84 3.0; pin 5.275 1.685
@@ -318,17 +312,90 @@ pin 3.355 1.685
 route {6.27 0.9 3.355 0.9 3.355 1.685}
 pin 7.19 2.4; pin 6.235 1.685
 route {7.19 2.4 6.235 2.4 6.235 1.685}
-pin 8.63 1.685; pin 7.71 1.685
-route {8.63 1.685 7.71 1.685}
 
-# op and on up to the buffer inputs
-foreach {net xlocal} {op 0.45 on 9.15} {
-    lassign [cellpos $xlocal 1.685] x y
-    stack $x $y 4
-    column metal4 $x $y [dict get $chan2 $net]
+# first stage
+# A long nmos against a minimum pmos puts the threshold below the dip that op and on
+# make before they part. Each inverter sits in the slot of the kit inverter it replaced,
+# its gate under the op or on column, the two mirrored about the centre line. The nmos
+# sits 0.16 um further out, 0.31 um clear of the neighbouring kit cell's nwell.
+set yfn 68.4
+set yfp 66.95
+proc first_stage {nname pname xn xc s in out xpin} {
+    global yfn yfp yvdd yvss chan2
+    # One gate contact, at the nmos end: a minimum pmos is too short for its
+    # own contacts to clear its source and drain pads. Poly joins the two gates.
+    device sg13_lv_nmos $nname $xn $yfn [expr {$s < 0}] w 1 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1
+    device sg13_lv_pmos $pname $xc $yfp [expr {$s < 0}] w 0.15 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 0
+    rect poly [expr {$xc - 0.25}] [expr {$yfp + 0.1}] [expr {$xc + 0.25}] 67.3
+    rect poly [expr {min($xc, $xn) - 0.25}] 67.25 [expr {max($xc, $xn) + 0.25}] 67.7
+    rect metal1 [expr {$xn - 0.145}] 67.325 [expr {$xn + 0.145}] 67.76
+    stack $xn 67.55 4 0.29 0.5
+    column metal4 $xn 67.55 [dict get $chan2 $in]
+    # pmos source and drain pads grown to the minimum metal1 area
+    foreach side {-1 1} {
+        set xs [expr {$xc + $side*0.47}]
+        rect metal1 [expr {$xs - 0.15}] [expr {$yfp - 0.25}] [expr {$xs + 0.15}] [expr {$yfp + 0.105}]
+    }
+    # drains to the second inverter
+    set xd [expr {$xc + $s*0.47}]
+    set xnd [expr {$xn + $s*0.44}]
+    lane $xd [expr {$yfp - 0.145}] 68.0
+    rect metal2 [expr {min($xd, $xnd) - 0.1}] 67.93 [expr {max($xd, $xnd) + 0.1}] 68.195
+    lassign [cellpos $xpin 1.685] xp yp
+    rect metal2 [expr {min($xd, $xp) - 0.1}] [expr {$yp - 0.1}] [expr {max($xd, $xp) + 0.1}] [expr {$yp + 0.1}]
+    via via1 $xp $yp 0.29 0.29
+    # sources to the rails
+    lane [expr {$xn - $s*0.44}] $yfn $yvss
+    via via1 [expr {$xn - $s*0.44}] $yvss
+    lane [expr {$xc - $s*0.47}] $yfp $yvdd
+    via via1 [expr {$xc - $s*0.47}] $yvdd
+    rect nwell [expr {$xc - 0.93}] [expr {$yvdd - 0.05}] [expr {$xc + 0.93}] [expr {$yfp + 0.46}]
+    box [expr {$xn - 0.05}]um 67.4um [expr {$xn + 0.05}]um 67.5um
+    label $in FreeSans 0.2um 0 0 0 c metal2
+    box [expr {$xd - 0.05}]um 67.6um [expr {$xd + 0.05}]um 67.7um
+    label $out FreeSans 0.2um 0 0 0 c metal2
+}
+first_stage Xsnp Xspp 2.99 3.15 1 op opb 1.89
+first_stage Xsnn Xspn 12.01 11.85 -1 on onb 7.71
+foreach {net x} {op 2.99 on 12.01} {
     via via3 $x [dict get $chan2 $net] 0.29 0.29
     lappend reach2($net) $x
 }
+
+# valid, in a second row above the first that shares its vss rail
+# The cells keep the first row's 0.48 um grid, so the rail contacts coincide.
+set yrow2 $yvss
+set yvdd2 [expr {$yvss + 3.78}]
+foreach {cell xs} {sg13g2_nor2_1 4.62 sg13g2_or2_1 6.54 sg13g2_nor2_1 8.94} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${xs}um ${yrow2}um
+}
+# ops and qb into vp, ons into vn on metal2
+lane 5.3 67.38 71.465
+rect metal2 4.99 71.32 5.4 71.61
+via via1 5.135 71.465 0.29 0.29
+lane 6.055 68.88 71.465
+via via1 6.0325 71.465 0.29 0.29
+lane 9.89 67.38 71.465
+rect metal2 9.31 71.32 9.99 71.61
+via via1 9.455 71.465 0.29 0.29
+# q into vn on metal3 over the ons and qb lanes
+via via2 7.3 66.78
+column metal3 7.3 66.78 70.6
+track metal3 70.6 7.3 10.3525
+via via2 10.3525 70.6
+lane 10.3525 70.6 71.465
+via via1 10.3525 71.465 0.29 0.29
+# vp into the or on metal3, vn on metal2 under it
+stack 6.03 72.75 3
+track metal3 72.75 6.03 7.64
+column metal3 7.64 71.52 72.75
+stack 7.64 71.52 3 0.55 0.29
+via via1 10.35 72.12 0.29 0.29
+rect metal2 7.22 72.02 10.45 72.22
+via via1 7.32 72.03 0.29 0.29
+via via1 8.54 72.6 0.29 0.29
+rect metal2 8.395 72.455 8.685 72.955
 
 # channel tracks, op and on drawn alike over both their reaches
 foreach net {dp dn} {
@@ -349,21 +416,26 @@ foreach y $shields {
 }
 
 # supplies
-rect metal1 [expr {$x0 + 9.6}] [expr {$yvss - 0.22}] 15 [expr {$yvss + 0.22}]
+# a metal1 strap at the left edge joins the two vdd rails
+rect metal1 1.0 [expr {$yvdd - 0.22}] 13.3 [expr {$yvdd + 0.22}]
+rect metal1 1.74 [expr {$yvss - 0.22}] 15 [expr {$yvss + 0.22}]
+rect metal1 1.0 [expr {$yvdd2 - 0.22}] 10.86 [expr {$yvdd2 + 0.22}]
+rect metal1 1.0 [expr {$yvdd - 0.22}] 1.4 [expr {$yvdd2 + 0.22}]
 stack $vssx $yvss 4
 stack $vssx 0.25 4 0.55 0.29
 column metal4 $vssx 0.25 $yvss
 label_on metal1 vss 0 0 15 0.5
-label_on metal1 vdd $x0 [expr {$yvdd - 0.22}] [expr {$x0 + 9.6}] [expr {$yvdd + 0.22}]
+label_on metal1 vdd 1.0 [expr {$yvdd2 - 0.22}] 4.62 [expr {$yvdd2 + 0.22}]
 
 # outputs
 lassign [cellpos 4.5 3.0] x y
 label_on metal2 q [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 lassign [cellpos 4.5 0.9] x y
 label_on metal2 qb [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+label_on metal2 valid 8.44 72.5 8.64 72.7
 
 # port order of the schematic
-set order {inp inn refp refn clk q qb vdd vss}
+set order {inp inn refp refn clk q qb valid vdd vss}
 for {set i 0} {$i < [llength $order]} {incr i} {
     port [lindex $order $i] index [expr {$i + 1}]
 }

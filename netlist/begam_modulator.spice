@@ -11,8 +11,8 @@ Xint2 x1p x1n x2p x2n vcm p1t p1b p2t p2b p2dt p2db vdd vss begam_int2
 Xadder inp inn x1p x1n x2p x2n yp yn vcm p1t p1b p2rt p2rb vdd vss begam_adder
 
 * quantizer and feedback
-Xquant yp yn clkc a b vdd vss begam_quantizer
-Xdecoder a b p2dt du dn dd dub dnb ddb code_du code_dd vddd vss begam_decoder
+Xquant yp yn clkc a b va vb vdd vss begam_quantizer
+Xdecoder a b va vb p2dt du dn dd dub dnb ddb code_du code_dd vddd vss begam_decoder
 Xdac botp botn du dn dd dub dnb ddb vcm vdd vss begam_dac
 
 * long nets
