@@ -25,6 +25,13 @@ Xladder vrefh vrefl vdd 0 begam_ladder
 Xcmpa yp yn vrefh vrefl clk a ab va vddc 0 begam_comparator
 Xcmpb yn yp vrefh vrefl clk b bb vb vddc 0 begam_comparator
 
+* copy of the comparator's first stage, for its DC threshold
+* It has its own supply, so that neither the ladder current nor the comparator energy sees it.
+Vstage vstage 0 {vdd}
+Vstagein stagein 0 0
+Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
+
 .control
 * Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance, as comparator_adder: all 80 samples
 * ran whole in 37 s a sample, about half the time of first order at 2e-4, with the same worst
@@ -32,7 +39,8 @@ Xcmpb yn yp vrefh vrefl clk b bb vb vddc 0 begam_comparator
 * Simulation time)
 option rshunt=1e12
 option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16
-save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd)
+save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd) v(stagein) v(vstage) v(stageout)
+save v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
 op
 let vddv = v(vdd)
 let vdddv = v(vddd)
@@ -41,6 +49,10 @@ set vdd_v = "$&vddv"
 set vddd_v = "$&vdddv"
 echo ladder_ua = $&ladder_ua
 destroy all
+
+* waveforms for begam.dip, one block of named columns per transient
+set wr_singlescale
+set wr_vecnames
 
 * threshold search
 * Each run takes one bisection step for all six thresholds (A and B at three common
@@ -90,6 +102,8 @@ while step lt 7
   alter @vyp[pwl] = [ 0 $&idle 390.625n $&idle 391.625n $p0 781.25n $p0 782.25n $p1 1171.875n $p1 1172.875n $p2 1562.5n $p2 1563.5n $p3 1953.125n $p3 1954.125n $p4 2343.75n $p4 2344.75n $p5 3u $p5 ]
   alter @vyn[pwl] = [ 0 $&idle 390.625n $&idle 391.625n $n0 781.25n $n0 782.25n $n1 1171.875n $n1 1172.875n $n2 1562.5n $n2 1563.5n $n3 1953.125n $n3 1954.125n $n4 2343.75n $n4 2344.75n $n5 3u $n5 ]
   tran 7n 2731n
+  wrdata comparator_dip.txt v(vdd) v(vddd) v(clk) v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
+  set appendwrite
   * decisions late in each test clock
   let clock = floor(time/390.625e-9)
   let late = (time - 390.625e-9*clock) gt 300e-9
@@ -158,6 +172,7 @@ foreach case 1 2 3 4
   alter @vyp[pwl] = [ 0 $&vp1 390.625n $&vp1 391.625n $&vp2 1u $&vp2 ]
   alter @vyn[pwl] = [ 0 $&vn1 390.625n $&vn1 391.625n $&vn2 1u $&vn2 ]
   tran 5n 781.25n
+  wrdata comparator_dip.txt v(vdd) v(vddd) v(clk) v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
   if $case lt 3
     let out = v(a)
   else
@@ -199,6 +214,12 @@ let energy_fj = 1e15*energy_worst
 echo threshold_error_mv = $&threshold_error_mv
 echo decision_time_ns = $&decision_time_ns
 echo energy_fj = $&energy_fj
+
+* first stage threshold
+* Swept last, so that the searches above start from the deck's own operating point.
+unset appendwrite
+dc vstagein 0 $vdd_v 2m
+wrdata comparator_stage.txt v(stagein) v(vstage) v(stageout)
 rusage time
 .endc
 .end

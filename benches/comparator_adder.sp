@@ -32,6 +32,15 @@ Rx2n x2ns x2n 5k
 Xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2r p2rb vdd 0 begam_adder
 Xq yp yn clkc a b va vb vdd 0 begam_quantizer
 
+* copy of the comparator's first stage, for its switching threshold, on its own supply
+* Its input ramps from 0 to VDD over the whole run, slow enough to read as a DC sweep. A DC
+* sweep would need the operating point of the whole bench, which at fast only ngspice's
+* transient fallback found, after gmin and source stepping had failed.
+Vstage vstage 0 {vdd}
+Vstagein stagein 0 pwl(0 0 17.1875u {vdd})
+Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
+
 .control
 * Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: the same search at reltol 1e-4 reads
 * every threshold within 0.053 mV at fast (on a bracket centred on nominal) and 0.24 mV at slow, where
@@ -39,7 +48,9 @@ Xq yp yn clkc a b va vb vdd 0 begam_quantizer
 option klu
 option rshunt=1e12
 option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16
-save v(a) v(b) v(yp) v(yn) v(vdd)
+save v(a) v(b) v(yp) v(yn) v(vdd) v(vddd) v(clkc) v(stagein) v(vstage) v(stageout)
+save v(xq.xcmpa.op) v(xq.xcmpa.on) v(xq.xcmpa.opb) v(xq.xcmpa.onb)
+save v(xq.xcmpb.op) v(xq.xcmpb.on) v(xq.xcmpb.opb) v(xq.xcmpb.onb)
 tran 1n 2n 0 1n uic
 let vddv = v(vdd)[0]
 set vdd_v = "$&vddv"
@@ -182,6 +193,12 @@ while i lt 42
   end
   let i = i + 1
 end
+
+* waveforms for begam.dip
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_dip.txt v(vdd) v(vddd) v(clkc) v(xq.xcmpa.op) v(xq.xcmpa.on) v(xq.xcmpa.opb) v(xq.xcmpa.onb) v(xq.xcmpb.op) v(xq.xcmpb.on) v(xq.xcmpb.opb) v(xq.xcmpb.onb)
+wrdata comparator_stage.txt v(stagein) v(vstage) v(stageout)
 
 setplot const
 * A threshold beyond the bracket was tested from one side only: read the end tested
