@@ -38,7 +38,8 @@ Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 * threshold error; the nominal at 85 C reads as Gear 2 at reltol 1e-4 does (doc/failures.md,
 * Simulation time)
 option rshunt=1e12
-option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16 xmu=0.45
 save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd) v(stagein) v(vstage) v(stageout)
 save v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
 op

@@ -124,6 +124,9 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - The comparator bench drives its inputs through 20 kOhm and 50 fF as an estimate of the adder, which recovers from kickback in about a nanosecond. The real adder holds its sum through a slow closed loop, so the kickback is still on its output when the latch decides. Driven by the adder (comparator_adder bench), the thresholds sit 15, 25 and 35 mV inside nominal at slow, tt and fast, against 6, 7 and 18 mV through the estimate. This is within the 60 mV row, so the mismatch samples keep the faster estimate and the adder-driven bench is a row of its own at every corner.
 - Quantizer through the adder, with mismatch at fast: the 40 fixed-seed samples of comparator_adder at fast reached 65.5 mV against the 60 mV row (`make comparator-adder-mc`, the tree of b283cc1), 19.1 mV the best. Without mismatch the adder-driven thresholds lay 11 to 32 mV inward at fast, 6 to 22 mV at tt and 2 to 7 mV at slow, and the comparators alone 4.5, 8.5 and 13.5 mV inward at slow, tt and fast (`signoff sim signoff/begam.toml comparator --corner tt,slow,fast --samples 0`): the tap difference reaches the latch a few per cent short, more at the fast corner. The ladder's two middle segments are 29.6 um instead of 27, so its taps sit 7.9 % wider than VDD/6. The same 40 samples then gave at most 50.6 mV, and the comparators' 80 samples at slow, 0 and 85 C at most 51.5 mV against 35.5 mV before (`signoff sim signoff/begam.toml comparator --corner slow`), since at slow they were nearly centred. The case is the own row threshold_error_adder_mismatch. With the wider taps the model's thresholds at slow are 0.176 FS, and the planted fault that halves int2's integrating capacitors is no longer caught by peak_sndr: in the CI run of ec79d14 its model peaked at 72.6 dB at -4 dBFS, a lone level between 65.3 dB at -5 and 69.4 dB at -3 dBFS, against 66.4 dB before, while the healthy design fell from 76.6 to 75.9 dB. The fault stays in and is on signoff/pending; a row that reads the doubled a2 directly is to guard it.
 
+- Outputs of a StrongARM fall together before they part, and near the threshold they hang at the latch's own trip point. The kit's sg13g2_inv_1 buffers switch at 0.573 V at slow, 0.606 V at tt and 0.663 V at fast, inside that dip, so the NAND latch could hold both outputs high and the decoder started p2 on the previous or an illegal code (the tone stops at vcm, The tone beside the model). Each output now drives a first stage with a strong n and a weak p, which switches at 0.393 V at slow, and the decoder selects only once both comparators are valid. On the extraction at slow the outputs' lowest level before they part is 0.561 V in the comparator bench and 0.566 V driven by the adder, 168 and 173 mV above that stage's threshold, with no first-stage output crossing in the dip (`signoff sim signoff/begam.toml comparator --corner slow --samples 0` and the same for comparator_adder, commit 76e97be).
+- The comparator remembers the clock before. The comparator_memory bench reads each threshold after a previous DD, DN and DU: on the schematic at slow the upper threshold reads 200.31, 205.69 and 206.69 mV (6.4 mV of memory) and at fast 214.94, 232.44 and 236.44 mV (21.5 mV). The input branches' drain-side nodes (tip, tin, trp, trn) float while the clock is low and keep the charge of the last decision. Four pmos resets of 0.5/0.13 um on those nodes cut the memory at fast to 0.125 mV, the bracket's resolution, but slowed the decision at slow from 7.9 to 8.65 ns and raised the energy from 132 to 163 fJ (comparator bench, schematic), and moved the thresholds outward (208.5 mV at slow, 234.5 mV at fast). Since removing it costs decision time, the memory stays, and the benches read every threshold after the opposite extreme, the code that moves it most: the comparator, comparator_adder and decision benches all set the clock before a test to the opposite code.
+
 ## Core layout
 
 - Adder, first cut: every stub of the wiring landed on one track, because the script passed net names where it expected track keys, and LVS found the ports shorted. The stubs now take track keys.
@@ -136,6 +139,10 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - Comparator: the first drawn cut matched LVS and DRC but put every threshold about 40 mV inward, an offset common to both comparators. About 0.4 fF of imbalance did it: op ran beside dn, on beside clk, and the clock spine was on one side only. The cell is now mirrored, with grounded shields between track groups, op and on tracks of equal length and a clock spine on each side (threshold error 10 to 13 mV at tt). Every 0.1 fF of imbalance on op, on, dp or dn moves the threshold by 10 to 20 mV.
 - Adder, extracted: the output common mode sat 30 to 49 mV above VDD/2 in the adder-driven comparator bench and 55 to 74 mV above it in the modulator runs, against 1 to 4 mV and 15 to 19 mV on the schematic, so the adder_cm_error row failed. The inverter gate track ran beside the p2r track only (1.17 fF against 0.18 fF to p2rb), and the p2r edge at the end of auto-zero put about 1.2 fC on the gate. The gate track now runs between p2r and p2rb (1.26 and 1.03 fF), and the adder alone sits 8 mV above VDD/2 at tt.
 - Adder, extracted: the x1 and x2 tracks run side by side (6.8 fF from x1p to x2n and from x1n to x2p). When the int2_step bench moves x1 in the middle of int2's integrating phase, x2 jumps by 14 mV, so int2_overshoot reads 6.0 % at slow (0.001 % on the schematic) and int1_cm_overshoot 6.1 % at tt (0.5 %), both within their 10 % rows. Running u between x1 and x2 cut the coupling to 1.5 fF and int2_overshoot to 2.1 %, but in CI int1_cm_overshoot rose to 13.0 % at slow and failed its row, so that change was taken back. Parting these tracks needs its own channel slot; an extra slot in the present channel shorted x2 to the tap rail.
+
+## Trap ringing at a comparator's regeneration
+
+- With the valid-gated decoder, the fast stops moved from the latch to the comparator itself. The decision bench at fast on the extracted comparators stopped at 9.16 us with "timestep too small ... node vcm", 2.5 ns after p2 rose, with every select still off and comparator B regenerating (op 0.649 V, on 0.698 V); the comparator bench at fast on the extraction stopped at 1.737 us at node yp, 3 ns after the clock rose. Both ran whole on the schematic. The trapezoidal rule does not damp the fast regeneration pole and rings at each step there. Gear integration ran the comparator bench whole (5.47 ns, 326.5 fJ), as did trap at reltol 2e-4 (5.58 ns, 328 fJ), each at a cost in time; a trapezoidal damping factor xmu of 0.49, 0.45 or 0.4 ran it whole at the same cost as plain trap (14.5 mV, 5.55 to 5.39 ns, 328 to 331 fJ). The decision bench at fast, extracted, stopped at 9.16 us with plain trap and ran whole with xmu 0.49 and 0.45 (thresholds +-221.88 mV, 5.36 and 5.31 ns from p2 to the first select, no wrong select). Every trapezoidal deck now sets xmu 0.45.
 
 ## Model, decimator and flow
 
