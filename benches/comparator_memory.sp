@@ -159,10 +159,13 @@ else
 end
 
 * A threshold at the edge of the bracket was never crossed, so the memory is left unmeasured.
+* The worst threshold error over the three codes before: the memory counted in the threshold.
+let threshold_error_mv = vecmax(abs(threshold - 1e3*nominal))
 if inside
   echo memory_mv = $&memory_mv
+  echo threshold_error_mv = $&threshold_error_mv
 else
-  echo a threshold lies beyond the search bracket, so memory_mv is not measured
+  echo a threshold lies beyond the search bracket, so neither memory_mv nor threshold_error_mv is measured
 end
 rusage time
 .endc

@@ -6,7 +6,15 @@
 *   corner   threshold error (mV)   decision time (ns)   energy (fJ)
 *   tt       16.5                   7.8                  200
 *   slow     16.5                   11.1                 156
-*   fast     stopped on "timestep too small" in the fourth bisection step
+*   fast     14.5                   5.5                  330
+* (fast with the decks' trapezoidal damping xmu 0.45; plain trap stopped on "timestep too
+* small" in the fourth bisection step, doc/failures.md, Trap ringing at a comparator's
+* regeneration). The first stage switches at 0.393 V at slow and 0.336 V at fast; the lowest
+* level of a losing output before the two part is 0.561 V at slow and 0.669 V at fast, with
+* no first-stage output crossing in the dip (begam.dip on the same runs).
+* Memory of the clock before (signoff sim signoff/begam.toml comparator_memory --corner fast
+* --samples 0, extracted): the upper threshold reads 216.2, 226.9 and 229.2 mV after DD, DN
+* and DU, 13 mV apart; the tail nodes tip, tin, trp and trn keep the last decision's charge.
 * The schematic at slow gives 20.5 mV, 7.9 ns and 132 fJ. The first stage's load on op and on
 * makes the decision slower than with the kit inverters (4.6 ns on the schematic at slow).
 .subckt begam_comparator inp inn refp refn clk q qb valid vdd vss
