@@ -33,13 +33,13 @@ Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 .control
-* Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance, as comparator_adder: all 80 samples
-* ran whole in 37 s a sample, about half the time of first order at 2e-4, with the same worst
-* threshold error; the nominal at 85 C reads as Gear 2 at reltol 1e-4 does (doc/failures.md,
-* Simulation time)
+* Gear 2 at reltol 5e-4 with a 0.1 fC charge tolerance: with the valid logic, trapezoidal
+* integration (xmu 0.45) stopped 2 of the 80 samples during regeneration; Gear ran all 80, with
+* each threshold error of the 78 others within one 1 mV bisection step and each decision time
+* within 0.35 ns, at 55 s a sample against 34 s (doc/failures.md, Solver stops at a
+* comparator's regeneration)
 option rshunt=1e12
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
-option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16 xmu=0.45
+option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
 save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd) v(stagein) v(vstage) v(stageout)
 save v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
 op

@@ -47,7 +47,7 @@ Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 * first order at 2e-4 lay up to 1.7 mV off, in a quarter of its time (doc/failures.md, Simulation time)
 option klu
 option rshunt=1e12
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
 option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16 xmu=0.45
 save v(a) v(b) v(yp) v(yn) v(vdd) v(vddd) v(clkc) v(stagein) v(vstage) v(stageout)
 save v(xq.xcmpa.op) v(xq.xcmpa.on) v(xq.xcmpa.opb) v(xq.xcmpa.onb)

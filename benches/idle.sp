@@ -6,7 +6,7 @@
 .control
 * Trapezoidal integration at reltol 3e-3 on KLU with a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
 option klu
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
 option reltol=3e-3 method=trap chgtol=1e-16 xmu=0.45
 save v(code_du) v(code_dd) v(vdd) v(xdut.x1p) v(xdut.x1n)
 run

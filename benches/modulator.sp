@@ -11,7 +11,7 @@
 * means and powers and the same codes as reltol 1e-4 at fast, +-0.5 FS, where 1e-3 slipped
 * (doc/failures.md, Simulation time).
 option klu
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
 option reltol=3e-3 method=trap chgtol=1e-16 xmu=0.45
 save v(code_du) v(code_dd) v(vdd) v(ips) v(ins) v(xdut.yp) v(xdut.yn) vdd#branch vcm#branch
 run

@@ -22,7 +22,7 @@ Xdut inp inn vcm p1 p1d p2 p2d p2r code_du code_dd vdd vddd 0 begam_modulator
 * Gear it read 1 clock at every corner, both settled common modes within 0.7 mV, in two thirds of
 * the time (doc/failures.md, Simulation time)
 option klu
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
 option reltol=3e-3 method=trap chgtol=1e-16 xmu=0.45
 save v(vdd) v(p1) v(p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run

@@ -11,7 +11,7 @@ Vin ins 0 sin({vdd/2} {-amp*vdd/2} {ftone})
 .tran 1n {tstop} 0 10n
 .control
 * Trapezoidal integration at reltol 1e-3 and a 0.1 fC charge tolerance, chosen in benches/modulator.sp.
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Trap ringing)
+* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
 option reltol=1e-3 method=trap chgtol=1e-16 xmu=0.45
 save v(code_du) v(code_dd) v(vdd)
 run

@@ -8,7 +8,7 @@
 *   slow     16.5                   11.1                 156
 *   fast     14.5                   5.5                  330
 * (fast with the decks' trapezoidal damping xmu 0.45; plain trap stopped on "timestep too
-* small" in the fourth bisection step, doc/failures.md, Trap ringing at a comparator's
+* small" in the fourth bisection step, doc/failures.md, Solver stops at a comparator's
 * regeneration). The first stage switches at 0.393 V at slow and 0.336 V at fast; the lowest
 * level of a losing output before the two part is 0.561 V at slow and 0.669 V at fast, with
 * no first-stage output crossing in the dip (begam.dip on the same runs).

@@ -84,8 +84,8 @@ Review of the third-order plan and the DAC timing
    * - T1. A DAC valid made from the StrongARM outputs fires too early. Both outputs fall together by about \|Vtp\| before they part, to where the sg13g2_inv_1 buffers switch, so the NAND latch can hold q = qb = 1 and the DAC starts p2 on a wrong code. The tone at fast, -3 dBFS stopped at clock 18 (3091873)
      - critical
      - A first stage on each comparator output with its threshold below the common-mode dip feeds the latch; a comparator is valid when exactly one output has crossed and its latch agrees; the DAC's selects wait for both comparators
-     - the comparator and comparator_adder benches print each output's lowest level in the dip beside the first stage's threshold, with an own row; a ladder, comparator, decoder and DAC bench prints the time from p2 to the first select; the fast -3 dBFS tone run whole
-     - open: the DAC timing issue builds it
+     - the comparator and comparator_adder benches print each output's lowest level in the dip beside the first stage's threshold, at every corner and in their mismatch samples (rows dip_crossings, dip_crossings_mismatch, dip_crossings_adder, dip_crossings_adder_mismatch); the decision bench (ladder, both comparators, decoder and DAC, the input at each bisected threshold and 2 mV either side after a clock at the opposite extreme) prints the time from p2 to the first select and any select other than the clock's own code (rows select_delay, wrong_selects, undecided_clocks at every corner and their _hot twins at slow, 85 C); comparator_memory reads each threshold after DD, DN and DU (row threshold_error_memory); the fast -3 dBFS tone run whole
+     - partly: the decision path is built and drawn, and its benches meet their rows on the extraction (`signoff sim signoff/begam.toml decision --corner slow`: 12.1 ns from p2 to the first select at 0 C, 10.2 ns at 85 C, 5.3 ns at fast, no wrong select, no undecided clock; lowest dip 157 mV above the first stage's threshold over the 80 comparator samples at slow). The tones still stop in ngspice during a comparator's regeneration, with no select on a wrong code at the stop (doc/failures.md, Solver stops at a comparator's regeneration), so the fast tone is not yet whole
    * - T2. The third-order weights assumed an x3 that is fresh at the strobe. int3 auto-zeroes in p1, so the adder would see x3 of the clock before and the planned weights put a pole at -1.5
      - major
      - x3 taken in p2r like x1, the NTF written for that timing, f1 = 1.81, f2 = 3.74, f3 = 2.38, rounded with Ci = 3 Ca by the model's maximum stable amplitude and SNDR

@@ -140,9 +140,12 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - Adder, extracted: the output common mode sat 30 to 49 mV above VDD/2 in the adder-driven comparator bench and 55 to 74 mV above it in the modulator runs, against 1 to 4 mV and 15 to 19 mV on the schematic, so the adder_cm_error row failed. The inverter gate track ran beside the p2r track only (1.17 fF against 0.18 fF to p2rb), and the p2r edge at the end of auto-zero put about 1.2 fC on the gate. The gate track now runs between p2r and p2rb (1.26 and 1.03 fF), and the adder alone sits 8 mV above VDD/2 at tt.
 - Adder, extracted: the x1 and x2 tracks run side by side (6.8 fF from x1p to x2n and from x1n to x2p). When the int2_step bench moves x1 in the middle of int2's integrating phase, x2 jumps by 14 mV, so int2_overshoot reads 6.0 % at slow (0.001 % on the schematic) and int1_cm_overshoot 6.1 % at tt (0.5 %), both within their 10 % rows. Running u between x1 and x2 cut the coupling to 1.5 fF and int2_overshoot to 2.1 %, but in CI int1_cm_overshoot rose to 13.0 % at slow and failed its row, so that change was taken back. Parting these tracks needs its own channel slot; an extra slot in the present channel shorted x2 to the tap rail.
 
-## Trap ringing at a comparator's regeneration
+## Solver stops at a comparator's regeneration
 
-- With the valid-gated decoder, the fast stops moved from the latch to the comparator itself. The decision bench at fast on the extracted comparators stopped at 9.16 us with "timestep too small ... node vcm", 2.5 ns after p2 rose, with every select still off and comparator B regenerating (op 0.649 V, on 0.698 V); the comparator bench at fast on the extraction stopped at 1.737 us at node yp, 3 ns after the clock rose. Both ran whole on the schematic. The trapezoidal rule does not damp the fast regeneration pole and rings at each step there. Gear integration ran the comparator bench whole (5.47 ns, 326.5 fJ), as did trap at reltol 2e-4 (5.58 ns, 328 fJ), each at a cost in time; a trapezoidal damping factor xmu of 0.49, 0.45 or 0.4 ran it whole at the same cost as plain trap (14.5 mV, 5.55 to 5.39 ns, 328 to 331 fJ). The decision bench at fast, extracted, stopped at 9.16 us with plain trap and ran whole with xmu 0.49 and 0.45 (thresholds +-221.88 mV, 5.36 and 5.31 ns from p2 to the first select, no wrong select). Every trapezoidal deck now sets xmu 0.45.
+- With the valid-gated decoder, the stops moved from the latch's DU state to the comparator's own regeneration. The decision bench at fast on the extracted comparators stopped at 9.16 us with "timestep too small ... node vcm", 2.5 ns after p2 rose, with every select still off and comparator B regenerating (op 0.649 V, on 0.698 V); the comparator bench at fast on the extraction stopped at 1.737 us, 3 ns after the clock rose. Both ran whole on the schematic. A trapezoidal damping factor xmu of 0.49, 0.45 or 0.4 ran the comparator bench whole (14.5 mV, 5.55 to 5.39 ns, 328 to 331 fJ), as did Gear (5.47 ns, 326.5 fJ) and trap at reltol 2e-4 (5.58 ns, 328 fJ), and xmu 0.49 and 0.45 ran the decision bench whole (thresholds +-221.88 mV, 5.36 and 5.31 ns from p2 to the first select, no wrong select). Every trapezoidal deck took xmu 0.45 (commit ede4a5e).
+- xmu 0.45 did not end the stops. On commit 1fd094b, the comparator's 80 samples at slow stopped in 2 (sample 12 at 0 C at 0.573 us, sample 7 at 85 C at 0.568 us, 5 to 11 ns after the clock rose); comparator_adder's 40 samples at fast stopped in 1 (sample 32 at 7.21 us); the tone at tt, -3 dBFS stopped at 4.474 us (clock 11, 4 ns after p2 rose, both comparators still regenerating and no select on), and the tone at fast, -3 dBFS at 122.8 us (clock 314).
+- The node that the message names is the first node of the netlist that no source fixes (yp in the comparator decks, vcm in the modulator-level ones), the first one the convergence test looks at, so it tells nothing about where the solver failed. The stopped comparator sample repeats to the same time point, with 1000 Newton iterations a point as well; but the same deck with a shorter save list ran whole, and so did every other setting tried on it (xmu 0.49, 0.3, 0.2 or 0, Gear, reltol 2e-4, abstol 1e-12 or 1e-9, the default charge tolerance, vntol 1e-5). The stop is a numerical event at one time point, which any change of the path moves, not a state of the circuit. In the stopped run the outputs of the decided comparator's logic (valid, the or2's inner node) alternate by up to 0.1 mV from step to step: trapezoidal ringing on the kit cells' stiff nodes, which xmu only damps by about a fifth a step.
+- Rates, since single cases cannot tell settings apart: the tt tone deck for 60 clocks at -3, -6 and -20 dBFS stopped in 2 of 3 with trap (xmu 0.45), 1 of 3 with xmu 0.2, and none with Gear or with trap at reltol 5e-4, which took 1.8 and 1.6 times as long. The comparator's 80 samples with xmu 0.2 stopped in 1 of the first 54; with Gear at reltol 5e-4 all 80 ran, with the same worst figures (threshold error 46.5 mV, decision time 11.57 ns, lowest dip 157 mV above the first stage's threshold), at 55 s a sample against 34 s. The comparator deck now runs Gear. The decision and comparator_memory decks keep trap with xmu 0.45: each ran whole at every corner tried.
 
 ## Model, decimator and flow
 
