@@ -42,13 +42,14 @@ Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 .control
-* Trapezoidal at reltol 5e-4 with a 0.1 fC charge tolerance: the same search at reltol 1e-4 reads
-* every threshold within 0.053 mV at fast (on a bracket centred on nominal) and 0.24 mV at slow, where
-* first order at 2e-4 lay up to 1.7 mV off, in a quarter of its time (doc/failures.md, Simulation time)
+* Gear 2 at reltol 5e-4 with a 0.1 fC charge tolerance: with the valid logic, trapezoidal
+* integration (xmu 0.45) stopped 1 of the 40 samples at fast during regeneration; Gear ran all 40,
+* each threshold error of the 39 others within 1.3 mV of trap's, at 137 s a sample against 78 s
+* (doc/failures.md, Solver stops at a comparator's regeneration). Trap at 5e-4 had read every
+* threshold within 0.053 mV of reltol 1e-4 at fast (doc/failures.md, Simulation time).
 option klu
 option rshunt=1e12
-* xmu 0.45 damps trapezoidal ringing at a comparator's regeneration, where plain trap stopped at vcm (doc/failures.md, Solver stops at a comparator's regeneration)
-option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=trap chgtol=1e-16 xmu=0.45
+option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
 save v(a) v(b) v(yp) v(yn) v(vdd) v(vddd) v(clkc) v(stagein) v(vstage) v(stageout)
 save v(xq.xcmpa.op) v(xq.xcmpa.on) v(xq.xcmpa.opb) v(xq.xcmpa.onb)
 save v(xq.xcmpb.op) v(xq.xcmpb.on) v(xq.xcmpb.opb) v(xq.xcmpb.onb)
