@@ -13,6 +13,18 @@
 * (make comparator-adder-mc); the comparators' 80 samples at slow, 0 and 85 C, worst 51.5 mV
 * against 35.5 mV before, since their inward error at slow is the smallest (make mc, -j 2).
 *
+* Taps derived again for the comparator with its first stage (commit 1fd094b, extracted):
+* at VDD/2 the comparators now sit outward, 197.9 to 201.1 mV at slow (nominal 190), 203.1 to
+* 210.2 mV at tt (200) and 216.2 to 229.2 mV at fast (220), over the three codes before
+* (signoff sim signoff/begam.toml comparator_memory --samples 0); through the adder at fast they
+* lie 13.7 mV inward at the low common mode and 7.3 mV outward at the high one (comparator_adder
+* --corner fast --samples 0). The two mismatch rows bound the taps from both sides: the
+* comparators' 80 samples at slow, worst 46.5 mV (margin 13.5 mV against the 60 mV row), where
+* the worst nominal error is outward (16.5 mV), and the 40 samples through the adder at fast,
+* worst 44.04 mV (margin 15.96 mV), where it is inward. Scaling both worst thresholds with the
+* taps balances them at 0.7 % narrower taps (middle segments of 29.4 um), which would gain about
+* 1.4 mV on the smaller margin; the taps are kept.
+*
 * signoff sim signoff/begam.toml comparator (ladder_ua): 1.76 uA at slow,
 * 2.46 uA at tt, 4.12 uA at fast (1.32 V, 85 C)
 .subckt begam_ladder vrefh vrefl vdd vss
