@@ -33,6 +33,8 @@ startup: $(EXTRACTED)
 comparator: $(EXTRACTED)
 	$(call sim,comparator --corner slow,build/comparator)
 	for corner in tt slow fast; do $(call sim,comparator_adder --corner $$corner,build/comparator_adder-$$corner) || exit 1; done
+	for corner in tt slow fast; do $(call sim,decision --corner $$corner,build/decision-$$corner) || exit 1; done
+	for corner in tt slow fast; do $(call sim,comparator_memory --corner $$corner,build/comparator_memory-$$corner) || exit 1; done
 
 # the quantizer through the real adder with 40 fixed-seed mismatch samples at fast, where the
 # adder's output common mode shifts most; CI runs the same samples for threshold_error_adder_mismatch (60 mV)

@@ -2,21 +2,23 @@
 * the outputs' common-mode dip, NAND SR latch and a valid output
 *
 * Drawn (layout/begam_comparator.tcl, 15 x 74 um) and extracted, 20 kOhm and 50 fF per input,
-* signoff sim signoff/begam.toml comparator --samples 0:
+* signoff sim signoff/begam.toml comparator --corner C --samples 0 (commit 05701a8, Gear):
 *   corner   threshold error (mV)   decision time (ns)   energy (fJ)
-*   tt       16.5                   7.8                  200
-*   slow     16.5                   11.1                 156
-*   fast     14.5                   5.5                  330
-* (fast with the decks' trapezoidal damping xmu 0.45; plain trap stopped on "timestep too
-* small" in the fourth bisection step, doc/failures.md, Solver stops at a comparator's
-* regeneration). The first stage switches at 0.393 V at slow and 0.336 V at fast; the lowest
-* level of a losing output before the two part is 0.561 V at slow and 0.669 V at fast, with
-* no first-stage output crossing in the dip (begam.dip on the same runs).
-* Memory of the clock before (signoff sim signoff/begam.toml comparator_memory --corner fast
-* --samples 0, extracted): the upper threshold reads 216.2, 226.9 and 229.2 mV after DD, DN
-* and DU, 13 mV apart; the tail nodes tip, tin, trp and trn keep the last decision's charge.
+*   tt       16.5                   7.80                 197
+*   slow     16.5                   11.06                155
+*   fast     14.5                   5.47                 326.5
 * The schematic at slow gives 20.5 mV, 7.9 ns and 132 fJ. The first stage's load on op and on
 * makes the decision slower than with the kit inverters (4.6 ns on the schematic at slow).
+* The first stage switches at 0.393 V at slow, 0.366 V at tt and 0.336 V at fast; the lowest
+* level of a losing output before the two part is 0.560, 0.609 and 0.673 V in the same runs,
+* with no first-stage output crossing in the dip (begam.dip). Over the 80 mismatch samples at
+* slow (0 and 85 C) the lowest dip lies 157 mV above the first stage's threshold, the worst
+* threshold error is 46.5 mV and the worst decision time 11.57 ns.
+* Memory of the clock before (signoff sim signoff/begam.toml comparator_memory --corner fast
+* --samples 0, extracted): the upper threshold reads 216.2, 226.9 and 229.2 mV after DD, DN
+* and DU, 13 mV apart (3.1 mV at slow, 7.1 mV at tt); the tail nodes tip, tin, trp and trn
+* keep the last decision's charge. Resetting them cost decision time (doc/failures.md,
+* Comparator), so the memory stays and counts in the row threshold_error_memory.
 .subckt begam_comparator inp inn refp refn clk q qb valid vdd vss
 
 * input branches

@@ -85,7 +85,7 @@ Review of the third-order plan and the DAC timing
      - critical
      - A first stage on each comparator output with its threshold below the common-mode dip feeds the latch; a comparator is valid when exactly one output has crossed and its latch agrees; the DAC's selects wait for both comparators
      - the comparator and comparator_adder benches print each output's lowest level in the dip beside the first stage's threshold, at every corner and in their mismatch samples (rows dip_crossings, dip_crossings_mismatch, dip_crossings_adder, dip_crossings_adder_mismatch); the decision bench (ladder, both comparators, decoder and DAC, the input at each bisected threshold and 2 mV either side after a clock at the opposite extreme) prints the time from p2 to the first select and any select other than the clock's own code (rows select_delay, wrong_selects, undecided_clocks at every corner and their _hot twins at slow, 85 C); comparator_memory reads each threshold after DD, DN and DU (row threshold_error_memory); the fast -3 dBFS tone run whole
-     - partly: the decision path is built and drawn, and its benches meet their rows on the extraction (`signoff sim signoff/begam.toml decision --corner slow`: 12.1 ns from p2 to the first select at 0 C, 10.2 ns at 85 C, 5.3 ns at fast, no wrong select, no undecided clock; lowest dip 157 mV above the first stage's threshold over the 80 comparator samples at slow). The tones still stop in ngspice during a comparator's regeneration, with no select on a wrong code at the stop (doc/failures.md, Solver stops at a comparator's regeneration), so the fast tone is not yet whole
+     - partly: the decision path is built and drawn, and every row above is met on the extraction in the CI run of 9459264 (12.2 ns from p2 to the first select at slow and 0 C, 10.2 ns at 85 C, 7.7 ns at tt, 5.3 ns at fast; no wrong select and no undecided clock; no first-stage crossing in any clock, the lowest dip 157 mV above the first stage's threshold over the 80 comparator samples at slow). The -3 dBFS tones on trapezoidal integration stopped in ngspice at every corner while a comparator regenerated, with no select on a wrong code at the stop; on Gear they passed those points at fast and tt, but no tone of the decision path is whole yet, so the fast tone is still to come (doc/failures.md, Solver stops at a comparator's regeneration and The tone beside the model)
    * - T2. The third-order weights assumed an x3 that is fresh at the strobe. int3 auto-zeroes in p1, so the adder would see x3 of the clock before and the planned weights put a pole at -1.5
      - major
      - x3 taken in p2r like x1, the NTF written for that timing, f1 = 1.81, f2 = 3.74, f3 = 2.38, rounded with Ci = 3 Ca by the model's maximum stable amplitude and SNDR
@@ -95,7 +95,7 @@ Review of the third-order plan and the DAC timing
      - major
      - Faster decks, never fewer rows: trapezoidal integration for the quantizer decks, the modulator-level decks at reltol 3e-3 on KLU, the comparator_adder search with one run fewer a sample and then its seven steps in one transient, the start-up deck on trapezoidal integration; a CPU table of every bench
      - .ci/run prints the analysis time of every ngspice run; the CPU table in the README comes from one whole CI run; doc/failures.md (Simulation time) compares each faster deck's figures with the old deck's and with converged runs
-     - partly: the CPU table is in the README, from the CI run of 3b4a491 on two cores (exit 0 in 2 h 10 min, 9.6 minutes over the two-hour limit, 222.2 CPU minutes); begam's total is still over 160 CPU minutes until the modulator-level decks can loosen after T1's mend, and begam3's rows are still to come
+     - partly: the CPU table is in the README, from the CI run of 3b4a491 on two cores (exit 0 in 2 h 10 min, 9.6 minutes over the two-hour limit, 222.2 CPU minutes); begam's total is still over 160 CPU minutes until the modulator-level decks can loosen after T1's mend, and begam3's rows are still to come; the CI run of 9459264 (eight at once on 8 cores, 65.8 minutes) took 465.3 CPU minutes, with Gear on the comparator and comparator_adder decks against the solver stops and the decision and comparator_memory benches added (README, CI time)
    * - T4. int3's CS3 samples x2 in p1 while int2 integrates, so int2's load in p1 triples while the plan booked int2 and int3 at half the landed int2's power
      - major
      - int2 and int3 keep the landed int2's size and current; begam3 draws about 100 uW at typical

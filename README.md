@@ -15,7 +15,7 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam, begam_adder and begam_comparator each ended in SIGNOFF PASS in the CI run of dbd34e4 (below), with signoff/pending empty. The figures come from that run's `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam, begam_adder and begam_comparator each ended in SIGNOFF PASS in the CI run of 9459264 (below), with signoff/pending empty. The figures come from that run's `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
 
 | Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
@@ -29,32 +29,55 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int2_overshoot | 10 % | 4.8, 6.6 and 4.2 % | tt, slow, fast | extracted adder as load, int2_step; the adder's x1 track couples onto x2 when the bench moves x1 inside int2's integrating phase |
 | int2_cm_overshoot | 10 % | 0.013 % worst | tt, slow, fast | the same runs |
 | adder_overshoot | 10 % | 0.014 %, 0 %, 0.069 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
-| threshold_error | 60 mV | 51.5 mV, worst of 80 samples | slow, 0 and 85 C | extracted comparators, comparator bench (`make mc` runs the same samples) |
-| decision_time | 40 ns | 7.05 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
-| comparator_energy (stretch) | 150 fJ | 193 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ |
-| adder_cm_error (own row) | 40 mV | 21.9 to 24.2 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
-| threshold_error_adder (own row) | 60 mV | 17.5 mV at fast (9.5 mV the least of the three corners) | tt, slow, fast | extracted core, comparator_adder bench |
-| threshold_error_adder_mismatch (own row) | 60 mV | 50.3 mV, worst of 40 samples (65.5 mV before the ladder of ec79d14) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
-| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48.2 to 63.5 mV below, 40.2 to 48.5 mV above | tt, slow, fast | the same runs |
+| threshold_error | 60 mV | 46.5 mV, worst of 80 samples (margin 13.5 mV) | slow, 0 and 85 C | extracted comparators with their first stage, comparator bench (`make mc` runs the same samples) |
+| decision_time | 40 ns | 11.57 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| comparator_energy (stretch) | 150 fJ | 197 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ; 193 fJ before the first stage (CI run of dbd34e4) |
+| adder_cm_error (own row) | 40 mV | 19.8 to 25.5 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
+| threshold_error_adder (own row) | 60 mV | 9.4, 12.3 and 13.7 mV | tt, slow, fast | extracted core, comparator_adder bench |
+| threshold_error_adder_mismatch (own row) | 60 mV | 44.0 mV, worst of 40 samples (margin 16.0 mV) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
+| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48.2 to 62.2 mV below, 41.3 to 48.4 mV above | tt, slow, fast | the same runs |
+| threshold_error_memory (own row) | 60 mV | 10.2, 11.1 and 9.2 mV, worst over the codes DD, DN and DU of the clock before | tt, slow, fast | extracted comparators, comparator_memory bench |
+| dip_crossings, dip_crossings_adder and their _mismatch rows (own rows) | 0 clocks | 0 in every clock of every run; the lowest dip lies 157 mV above the first stage's threshold over the 80 samples at slow | tt, slow, fast; the samples of threshold_error and threshold_error_adder_mismatch | comparator and comparator_adder benches, begam.dip |
+| select_delay, select_delay_hot (own rows) | 40 ns | 7.7, 12.2 and 5.3 ns; 10.2 ns at slow, 85 C | tt, slow, fast; slow at 85 C | extracted comparators, decision bench (ladder, both comparators, decoder and DAC) |
+| wrong_selects, undecided_clocks and their _hot rows (own rows) | 0 clocks | 0 | tt, slow, fast; slow at 85 C | the same runs |
 | begam_adder (analog) | DRC, LVS, one row | SIGNOFF PASS, adder_overshoot 0.011 % at tt, 10215 um^2 | tt | `signoff run signoff/begam_adder.toml` (adder_alone bench) |
-| begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 4.3 ns at tt, 1051 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
+| begam_comparator (analog) | DRC, LVS, one row | SIGNOFF PASS, decision_time 7.73 ns at tt, 1109.2 um^2, the crossed-reference layout fault caught by LVS | tt | `signoff run signoff/begam_comparator.toml` (comparator_alone bench) |
 | int1_retention, int2_retention (own rows) | 0.98 | int1 0.986, 0.986, 0.983; int2 0.989, 0.989, 0.987 | tt, slow, fast | extracted adder as load, int1_step and int2_step, a period held with no input |
 | int2_gain (own row) | 0.45 to 0.55 | 0.475, 0.478, 0.469 | tt, slow, fast | extracted adder as load, int2_step, its step gain corrected for the share kept (a2 = 1/2) |
 | int1_retention_stretch, int2_retention_stretch (own stretch rows) | 0.99 | the same figures, missed | tt, slow, fast | the same runs |
-| peak_sndr | 70 dB | 75.9 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
-| dynamic_range (stretch) | 80 dB | 72.75 dB, missed | slow | the same run; its error budget is in doc/budget.md |
+| peak_sndr | 70 dB | 75.8 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
+| dynamic_range (stretch) | 80 dB | 72.68 dB, missed | slow | the same run; its error budget is in doc/budget.md |
 | model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 3fae4b7 (`bash .ci/run` with an empty HOME and ../shared beside it, nothing else running on the 8 cores) exited 0 in 42.3 minutes: all 27 rows of begam met, all four planted faults caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change documents only.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 9459264 (`bash .ci/run` with an empty HOME and ../shared beside it) exited 0 in 65.8 minutes, eight runs at once on the 8 cores with three tone runs at nice 19 on the same machine: all 38 rows of begam met (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change documents and the Makefile's `comparator` target only.
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## CI time
 
-CI (.ci/run) prints the analysis time of every ngspice run. The table sums them from the CI run of 3b4a491 on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on an AMD EPYC (family 23), nothing else on the machine. The fault runs are not in the list.
+CI (.ci/run) prints the analysis time of every ngspice run. The first table sums them from the CI run of 9459264 on a clean clone (empty HOME, ../shared beside it), eight runs at once on the 8 cores of an AMD EPYC (family 23), with three tone runs at nice 19 on the same machine. The fault runs are not in the list.
+
+| Bench | Runs | Each run | Seconds a run | CPU minutes |
+|---|---|---|---|---|
+| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast), Gear | 233 | 166.9 |
+| comparator | 83 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow, the nominal at tt, slow and fast), Gear | 94 | 129.9 |
+| modulator | 9 | 144 clocks | 425 | 63.8 |
+| model_agreement | 15 | three transistor runs of 272 clocks (791 s each) and their block decks | 214 | 53.4 |
+| idle | 1 | 272 clocks | 768 | 12.8 |
+| decision (new) | 4 | a seven-step threshold search of both comparators, then 12 timed clocks (tt, slow, fast, slow at 85 C) | 170 | 11.3 |
+| comparator_memory (new) | 3 | ten bisection steps of 13 clocks | 132 | 6.6 |
+| startup | 3 | 1 us ramp and 48 clocks | 125 | 6.2 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 24 to 95 | 9.3 |
+| model_sndr | 4 | four block decks | 71 | 4.8 |
+| adder_alone, comparator_alone | 2 | their own configurations | 4 and 11 | 0.3 |
+| total | | | | 465.3 |
+
+CI took 465.3 CPU minutes against 222.2 in the two-core run of 3b4a491 below; four things account for the difference. The load of eight runs at once: the decks that did not change ran 1.18 to 1.38 times as long as there (a modulator run 425 against 361 s, idle 768 against 557 s, start-up 125 against 102 s). Gear on the comparator and comparator_adder decks, which trapezoidal integration stopped in 2 of 80 and 1 of 40 samples with the valid logic: side by side, at the same load, 55 against 34 s a comparator sample and 137 against 78 s a comparator_adder sample (doc/failures.md, Solver stops at a comparator's regeneration). The nominal comparator at all three corners for the dip rows (two runs more). And the decision and comparator_memory benches, 17.9 CPU minutes. At 465 CPU minutes CI is three times its aim of 160, and on two cores it would run well over its two-hour limit; the issue on CI time on the decision path takes that up.
+
+The second table is the CI run of 3b4a491, on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on the same kind of machine, nothing else on it; the fault runs are not in it either.
 
 | Bench | Runs | Each run | Seconds a run | CPU minutes |
 |---|---|---|---|---|
@@ -75,7 +98,7 @@ The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 C
 
 ## The modulator on a tone
 
-`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. The three tones of commit 4eb9444 ran whole (doc/tone.md, `make tone-doc`):
+`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. No tone of the present decision path is whole: on commit 1fd094b, with trapezoidal integration, the -3 dBFS tones stopped in ngspice at tt (clock 11), fast (clock 314) and slow (clock 2636), each while a comparator regenerated and with no select on a wrong code (doc/tone.md, `make tone-doc`; doc/failures.md, The tone beside the model). The tone deck now runs Gear, which passed those points at fast and tt and was past clock 1000 with no stop, still going, when this was written; a whole tone then takes about 7 to 8 hours of one core. The three tones of commit 4eb9444, before the comparator's first stage and valid, ran whole:
 
 | Tone | SNDR, transistors | SNDR, model (spread over 16 phases) | SNR, transistors | DU, DN, DD shares, transistors | DN share, model spread |
 |---|---|---|---|---|---|
@@ -83,16 +106,16 @@ The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 C
 | tt, -3 dBFS | 76.25 dB | 77.77 dB (74.59 to 79.10) | 78.82 dB, 1.1 dB under the spread | 25.29, 49.41, 25.29 % | 49.85 to 50.49 % |
 | slow, -20 dBFS | 59.31 dB | 62.67 dB (56.98 to 65.56) | 63.27 dB | 20.07, 59.86, 20.07 % | 59.96 to 63.04 % |
 
-SNDR lies within the model's spread at all three; the code shares lie just outside it at all three, each with fewer DN codes than the model, and are listed as misses. Over 64 phases the model's spread covers every transistor figure, and at tt the model's thresholds lie 4 mV wider than those through the real adder (doc/failures.md, The tone beside the model). A halved upper threshold lands outside the 16-phase spread in all three shares at each tone; a doubled int2 leak lands inside it, so the tone cannot tell that fault, and int2_retention measures the leak instead. The DAC still starts each p2 on the previous clock's code when a comparator at slow decides after p2 rises; the earlier solver stop at clock 731 did not recur.
+SNDR lies within the model's spread at all three; the code shares lie just outside it at all three, each with fewer DN codes than the model, and are listed as misses. Over 64 phases the model's spread covers every transistor figure, and at tt the model's thresholds lie 4 mV wider than those through the real adder (doc/failures.md, The tone beside the model). A halved upper threshold lands outside the 16-phase spread in all three shares at each tone; a doubled int2 leak lands inside it, so the tone cannot tell that fault, and int2_retention measures the leak instead. At that commit the DAC still started each p2 on the previous clock's code when a comparator at slow decided after p2 rose; the decoder now selects only once both comparators are valid (decision bench, rows select_delay and wrong_selects).
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run of dbd34e4 (above), by the row named here with its figure from that run.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run of 9459264 (above), by the row named here with its figure from that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 383 %: its step moves under 0.001 FS, so the retention rows have no value) |
-| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (33.2 dB at slow) |
+| int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 378 %: its step moves under 0.001 FS, so the retention rows have no value) |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (33.0 dB at slow) |
 | int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | int2_gain (own row): int2_step's corrected step gain 0.905 to 0.931 at the three corners, against 0.45 to 0.55; peak_sndr had not caught it in the CI run of ec79d14 (its model peaked at 72.6 dB at -4 dBFS at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |
@@ -116,14 +139,14 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | `make typ` | the modulator bench at tt, three input levels at once | about 6 min (5 min 45 s on a fresh clone of dbd34e4 with three other runs on the machine, then `make test` passed in 23 s) |
 | `make corners` | the modulator bench at tt, slow and fast, one corner after another | about 30 min |
 | `make idle`, `make startup` | the idle bench at tt; the start-up bench at each corner | 13 min; 8 min |
-| `make steps`, `make comparator`, `make blocks` | the step benches, the comparator benches, the clock and DAC benches at their corners | about 6, 20 and 2 min |
+| `make steps`, `make comparator`, `make blocks` | the step benches; the comparator benches (comparator at slow, comparator_adder, decision and comparator_memory at each corner); the clock and DAC benches at their corners | about 6, 30 and 2 min |
 | `make mc` | the comparator's 40 mismatch samples at slow, 0 and 85 C | about 7 min (82 runs of about 37 s of one core) |
 | `make comparator-adder-mc` | the quantizer through the real adder, 40 mismatch samples at fast, three cores, outside CI | about 25 min (41 runs of about 100 s of one core on the machine of the CI run below, with eight runs at once) |
 | `make int1-mc` | int1_step on 40 fixed-seed mismatch samples at slow, for int1's residual offset | about 6 min (not timed here; 40 runs of about 1 CPU minute) |
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them | about 10 s |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh | about 4 min |
 | `make sndr` | a coherent 2.5 kHz tone through that model, SNDR from a Hann-windowed FFT; makes the parameter file only if a cell, netlist, bench or begam/params.py is newer | under a minute with the file |
-| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), then the noise-off model on the same run's parameters beside it; one core, outside CI | about 3 h at tt or slow: 176, 185 and 186 min of transient at tt -3, slow -3 and slow -20 dBFS (commit 4eb9444, the three at once with CI and other runs on the machine), then 3 min of block runs for the model |
+| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), then the noise-off model on the same run's parameters beside it; one core, outside CI | about 7 to 8 h with Gear (estimated from 60-clock runs and from 1041 clocks in about 2 h at fast, with CI on the machine); 176 to 186 min of transient with trapezoidal integration at commit 4eb9444, before the comparator's first stage; then 3 min of block runs for the model |
 | `make tone-doc` | doc/tone.md from every run folder of make tone in build/tone | seconds |
 | `make budget` | the error budget at slow, doc/budget.md | not timed here |
 | `make decim` | the decimator's Icarus testbench, then its stock OpenROAD flow | not timed here |

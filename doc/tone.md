@@ -6,87 +6,29 @@ Each run is the coherent tone (bin 4 of the record) through the whole modulator 
 
 ## slow, -3 dBFS
 
-Command: `make tone CORNER=slow LEVEL=-3`; commit 4eb9444.
+Command: `make tone CORNER=slow LEVEL=-3`; commit 1fd094b.
 
-2500 Hz at -3 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
-
-| figure | transistors | model | model spread | within |
-|---|---|---|---|---|
-| SNDR (dB) | 76.73 | 77.83 | 74.69 .. 81.02 | yes |
-| SNR (dB) | 81.52 | 81.43 | 79.38 .. 88.64 | yes |
-| DU share (%) | 25.44 | 25.24 | 24.61 .. 25.42 | NO (miss) |
-| DN share (%) | 49.12 | 49.51 | 49.17 .. 50.78 | NO (miss) |
-| DD share (%) | 25.44 | 25.24 | 24.61 .. 25.42 | NO (miss) |
-| amplitude (FS) | 0.7078 | 0.7079 | | |
-| HD2 (dBc) | -98.3 | -97.1 | | |
-| HD3 (dBc) | -86.8 | -88.9 | | |
-| HD4 (dBc) | -94.3 | -87.9 | | |
-| HD5 (dBc) | -84.2 | -88.5 | | |
-| HD6 (dBc) | -87.6 | -89.7 | | |
-| HD7 (dBc) | -82.2 | -84.3 | | |
-
-- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
-- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
-
-## slow, -20 dBFS
-
-Command: `make tone CORNER=slow LEVEL=-20`; commit 4eb9444.
-
-2500 Hz at -20 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
-
-| figure | transistors | model | model spread | within |
-|---|---|---|---|---|
-| SNDR (dB) | 59.31 | 62.67 | 56.98 .. 65.56 | yes |
-| SNR (dB) | 63.27 | 65.60 | 61.51 .. 71.05 | yes |
-| DU share (%) | 20.07 | 18.65 | 18.48 .. 20.02 | NO (miss) |
-| DN share (%) | 59.86 | 62.70 | 59.96 .. 63.04 | NO (miss) |
-| DD share (%) | 20.07 | 18.65 | 18.48 .. 20.02 | NO (miss) |
-| amplitude (FS) | 0.1000 | 0.1000 | | |
-| HD2 (dBc) | -80.8 | -81.3 | | |
-| HD3 (dBc) | -75.2 | -90.0 | | |
-| HD4 (dBc) | -77.0 | -74.0 | | |
-| HD5 (dBc) | -67.3 | -76.4 | | |
-| HD6 (dBc) | -68.9 | -70.1 | | |
-| HD7 (dBc) | -64.8 | -70.2 | | |
-
-- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
-- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00102987, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 1029.9 us, clock 2636.
 
 ## tt, -3 dBFS
 
-Command: `make tone CORNER=tt LEVEL=-3`; commit 4eb9444.
+Command: `make tone CORNER=tt LEVEL=-3`; commit 1fd094b.
 
-2500 Hz at -3 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47394e-06, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 4.5 us, clock 11.
 
-| figure | transistors | model | model spread | within |
-|---|---|---|---|---|
-| SNDR (dB) | 76.25 | 77.77 | 74.59 .. 79.10 | yes |
-| SNR (dB) | 78.82 | 86.62 | 79.88 .. 86.62 | NO (miss) |
-| DU share (%) | 25.29 | 25.07 | 24.76 .. 25.07 | NO (miss) |
-| DN share (%) | 49.41 | 49.85 | 49.85 .. 50.49 | NO (miss) |
-| DD share (%) | 25.29 | 25.07 | 24.76 .. 25.07 | NO (miss) |
-| amplitude (FS) | 0.7079 | 0.7079 | | |
-| HD2 (dBc) | -93.8 | -102.1 | | |
-| HD3 (dBc) | -85.0 | -89.0 | | |
-| HD4 (dBc) | -94.1 | -97.7 | | |
-| HD5 (dBc) | -85.4 | -84.1 | | |
-| HD6 (dBc) | -88.8 | -89.5 | | |
-| HD7 (dBc) | -86.1 | -81.0 | | |
+## fast, -3 dBFS
 
-- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
-- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
+Command: `make tone CORNER=fast LEVEL=-3`; commit 1fd094b.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000122832, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 122.8 us, clock 314.
 
 ## Misses
 
-- slow, -3 dBFS: DU share (%) outside the model's spread.
-- slow, -3 dBFS: DN share (%) outside the model's spread.
-- slow, -3 dBFS: DD share (%) outside the model's spread.
-- slow, -20 dBFS: DU share (%) outside the model's spread.
-- slow, -20 dBFS: DN share (%) outside the model's spread.
-- slow, -20 dBFS: DD share (%) outside the model's spread.
-- tt, -3 dBFS: SNR (dB) outside the model's spread.
-- tt, -3 dBFS: DU share (%) outside the model's spread.
-- tt, -3 dBFS: DN share (%) outside the model's spread.
-- tt, -3 dBFS: DD share (%) outside the model's spread.
+- slow, -3 dBFS: no figures (stopped).
+- tt, -3 dBFS: no figures (stopped).
+- fast, -3 dBFS: no figures (stopped).
 
 Causes of the misses are kept in the design failures note, section 'The tone beside the model'.
