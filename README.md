@@ -52,7 +52,7 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 9459264 (`bash .ci/run` with an empty HOME and ../shared beside it) exited 0 in 65.8 minutes, eight runs at once on the 8 cores with three tone runs at nice 19 on the same machine: all 38 rows of begam met (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change documents and the Makefile's `comparator` target only.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 9459264 (`bash .ci/run` with an empty HOME and ../shared beside it) exited 0 in 65.8 minutes, eight runs at once on the 8 cores with three tone runs at nice 19 on the same machine: all 38 rows of begam met (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change only documents, comments, the Makefile's `comparator` target and the tone deck; CI runs neither that target nor the tone.
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
