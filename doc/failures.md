@@ -145,7 +145,7 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - With the valid-gated decoder, the stops moved from the latch's DU state to the comparator's own regeneration. The decision bench at fast on the extracted comparators stopped at 9.16 us with "timestep too small ... node vcm", 2.5 ns after p2 rose, with every select still off and comparator B regenerating (op 0.649 V, on 0.698 V); the comparator bench at fast on the extraction stopped at 1.737 us, 3 ns after the clock rose. Both ran whole on the schematic. A trapezoidal damping factor xmu of 0.49, 0.45 or 0.4 ran the comparator bench whole (14.5 mV, 5.55 to 5.39 ns, 328 to 331 fJ), as did Gear (5.47 ns, 326.5 fJ) and trap at reltol 2e-4 (5.58 ns, 328 fJ), and xmu 0.49 and 0.45 ran the decision bench whole (thresholds +-221.88 mV, 5.36 and 5.31 ns from p2 to the first select, no wrong select). Every trapezoidal deck took xmu 0.45 (commit ede4a5e).
 - xmu 0.45 did not end the stops. On commit 1fd094b, the comparator's 80 samples at slow stopped in 2 (sample 12 at 0 C at 0.573 us, sample 7 at 85 C at 0.568 us, 5 to 11 ns after the clock rose); comparator_adder's 40 samples at fast stopped in 1 (sample 32 at 7.21 us); the tone at tt, -3 dBFS stopped at 4.474 us (clock 11, 4 ns after p2 rose, both comparators still regenerating and no select on), and the tone at fast, -3 dBFS at 122.8 us (clock 314).
 - The node that the message names is the first node of the netlist that no source fixes (yp in the comparator decks, vcm in the modulator-level ones), the first one the convergence test looks at, so it tells nothing about where the solver failed. The stopped comparator sample repeats to the same time point, with 1000 Newton iterations a point as well; but the same deck with a shorter save list ran whole, and so did every other setting tried on it (xmu 0.49, 0.3, 0.2 or 0, Gear, reltol 2e-4, abstol 1e-12 or 1e-9, the default charge tolerance, vntol 1e-5). The stop is a numerical event at one time point, which any change of the path moves, not a state of the circuit. In the stopped run the outputs of the decided comparator's logic (valid, the or2's inner node) alternate by up to 0.1 mV from step to step: trapezoidal ringing on the kit cells' stiff nodes, which xmu only damps by about a fifth a step.
-- Rates, since single cases cannot tell settings apart: the tt tone deck for 60 clocks at -3, -6 and -20 dBFS stopped in 2 of 3 with trap (xmu 0.45), 1 of 3 with xmu 0.2, and none with Gear or with trap at reltol 5e-4, which took 1.8 and 1.6 times as long. The comparator's 80 samples with xmu 0.2 stopped in 1 of the first 54; with Gear at reltol 5e-4 all 80 ran, with the same worst figures (threshold error 46.5 mV, decision time 11.57 ns, lowest dip 157 mV above the first stage's threshold), at 55 s a sample against 34 s. comparator_adder's 40 samples at fast with Gear all ran, the worst 44.04 mV (sample 32, the one that trap stopped) and the 39 others within 1.3 mV of trap's, at 137 s a sample against 78 s. The comparator and comparator_adder decks now run Gear. The decision and comparator_memory decks keep trap with xmu 0.45: each ran whole at every corner tried.
+- Rates, since single cases cannot tell settings apart: the tt tone deck for 60 clocks at -3, -6 and -20 dBFS stopped in 2 of 3 with trap (xmu 0.45), 1 of 3 with xmu 0.2, and none with Gear or with trap at reltol 5e-4, which took 1.8 and 1.6 times as long. The comparator's 80 samples with xmu 0.2 stopped in 1 of the first 54; with Gear at reltol 5e-4 all 80 ran, with the same worst figures (threshold error 46.5 mV, decision time 11.57 ns, lowest dip 157 mV above the first stage's threshold), at 55 s a sample against 34 s. comparator_adder's 40 samples at fast with Gear all ran, the worst 44.04 mV (sample 32, the one that trap stopped) and the 39 others within 1.3 mV of trap's, at 137 s a sample against 78 s. The comparator and comparator_adder decks now run Gear. The decision and comparator_memory decks keep trap with xmu 0.45: each ran whole at every corner tried. For a faster tone, the same 60-clock tt runs with Gear at reltol 3e-3 all ran whole in 181 to 194 s (Gear at 1e-3: 412 to 435 s; trap at 1e-3 with xmu 0.45: 238 s where whole), while Gear at 2e-3 stopped one of three (-6 dBFS, at 6.43 us) and took 262 and 284 s for the others: three runs a setting do not tell the settings apart, and the accuracy of a tone at 3e-3 against 1e-3 is not measured.
 
 ## Model, decimator and flow
 
