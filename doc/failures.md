@@ -125,7 +125,7 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - Quantizer through the adder, with mismatch at fast: the 40 fixed-seed samples of comparator_adder at fast reached 65.5 mV against the 60 mV row (`make comparator-adder-mc`, the tree of b283cc1), 19.1 mV the best. Without mismatch the adder-driven thresholds lay 11 to 32 mV inward at fast, 6 to 22 mV at tt and 2 to 7 mV at slow, and the comparators alone 4.5, 8.5 and 13.5 mV inward at slow, tt and fast (`signoff sim signoff/begam.toml comparator --corner tt,slow,fast --samples 0`): the tap difference reaches the latch a few per cent short, more at the fast corner. The ladder's two middle segments are 29.6 um instead of 27, so its taps sit 7.9 % wider than VDD/6. The same 40 samples then gave at most 50.6 mV, and the comparators' 80 samples at slow, 0 and 85 C at most 51.5 mV against 35.5 mV before (`signoff sim signoff/begam.toml comparator --corner slow`), since at slow they were nearly centred. The case is the own row threshold_error_adder_mismatch. With the wider taps the model's thresholds at slow are 0.176 FS, and the planted fault that halves int2's integrating capacitors is no longer caught by peak_sndr: in the CI run of ec79d14 its model peaked at 72.6 dB at -4 dBFS, a lone level between 65.3 dB at -5 and 69.4 dB at -3 dBFS, against 66.4 dB before, while the healthy design fell from 76.6 to 75.9 dB. The fault stays in and is on signoff/pending; a row that reads the doubled a2 directly is to guard it.
 
 - Outputs of a StrongARM fall together before they part, and near the threshold they hang at the latch's own trip point. The kit's sg13g2_inv_1 buffers switch at 0.573 V at slow, 0.606 V at tt and 0.663 V at fast, inside that dip, so the NAND latch could hold both outputs high and the decoder started p2 on the previous or an illegal code (the tone stops at vcm, The tone beside the model). Each output now drives a first stage with a strong n and a weak p, which switches at 0.393 V at slow, and the decoder selects only once both comparators are valid. On the extraction at slow the outputs' lowest level before they part is 0.561 V in the comparator bench and 0.566 V driven by the adder, 168 and 173 mV above that stage's threshold, with no first-stage output crossing in the dip (`signoff sim signoff/begam.toml comparator --corner slow --samples 0` and the same for comparator_adder, commit 76e97be).
-- The comparator remembers the clock before. The comparator_memory bench reads each threshold after a previous DD, DN and DU: on the schematic at slow the upper threshold reads 200.31, 205.69 and 206.69 mV (6.4 mV of memory) and at fast 214.94, 232.44 and 236.44 mV (21.5 mV). The tail nodes under the input branches' degeneration resistors (tip, tin, trp, trn) are not reset while the clock is low and keep the charge of the last decision. Four pmos resets of 0.5/0.13 um on those nodes cut the memory at fast to 0.125 mV, the bracket's resolution, but slowed the decision at slow from 7.9 to 8.65 ns and raised the energy from 132 to 163 fJ (comparator bench, schematic), and moved the thresholds outward (208.5 mV at slow, 234.5 mV at fast). Since removing it costs decision time, the memory stays and counts in the thresholds: the decision bench reads each threshold on a clock after the opposite extreme, and the comparator bench times each decision after a clock of the opposite sign.
+- The comparator remembers the clock before. The comparator_memory bench reads each threshold after a previous DD, DN and DU: on the schematic of commit a123ef6 (`signoff sim signoff/begam.toml comparator_memory --corner slow,fast --samples 0 --schematic`) at slow the upper threshold reads 200.31, 205.69 and 206.69 mV (6.4 mV of memory) and at fast 214.94, 232.44 and 236.44 mV (21.5 mV). The tail nodes under the input branches' degeneration resistors (tip, tin, trp, trn) are not reset while the clock is low and keep the charge of the last decision. Four pmos resets of 0.5/0.13 um on those nodes cut the memory at fast to 0.125 mV, the bracket's resolution, but slowed the decision at slow from 7.9 to 8.65 ns and raised the energy from 132 to 163 fJ (the comparator and comparator_memory benches with --schematic on a copy of a123ef6 with the four resets), and moved the thresholds outward (208.5 mV at slow, 234.5 mV at fast). Since removing it costs decision time, the memory stays and counts in the thresholds, in the own row threshold_error_memory (9.2 to 11.1 mV on the extraction, CI run of 9459264); the decision bench reads each threshold on a clock after the opposite extreme, and the comparator bench times each decision after a clock of the opposite sign.
 
 ## Core layout
 
