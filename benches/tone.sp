@@ -10,10 +10,10 @@ Vin ins 0 sin({vdd/2} {-amp*vdd/2} {ftone})
 .options klu
 .tran 1n {tstop} 0 10n
 .control
-* Gear 2 at reltol 1e-3 with a 0.1 fC charge tolerance: trapezoidal integration (xmu 0.45) stopped
-* the tone at every corner during a comparator's regeneration; Gear passed those points at about
-* 1.8 times the time a clock (doc/failures.md, The tone beside the model)
-option reltol=1e-3 method=gear chgtol=1e-16
+* Gear 2 with a 0.1 fC charge tolerance: trapezoidal integration (xmu 0.45) stopped the tone at
+* every corner during a comparator's regeneration, Gear passed those points; reltol 3e-3 ran 60-clock
+* tt runs whole in 0.45 of the time of 1e-3, so that a tone fits a session (doc/failures.md)
+option reltol=3e-3 method=gear chgtol=1e-16
 save v(code_du) v(code_dd) v(vdd)
 run
 meas tran vdd_v avg v(vdd) from=1u to=2u
