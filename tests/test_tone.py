@@ -159,6 +159,25 @@ def test_tone_doc_gives_the_figures_of_a_finished_run(tmp_path):
     assert "Wrong model leak2_doubled: inside" in text
 
 
+def test_tone_doc_keeps_two_runs_of_one_tone_apart_with_their_solver_lines(tmp_path):
+    stopped = "tone failed: the tone run stopped in x: doAnalyses: TRAN:  Timestep too small\n"
+    for name, option in (("fast_-3dBFS", "option reltol=3e-3 method=gear"),
+                         ("fast_-3dBFS_b", "option reltol=5e-3 method=gear")):
+        run = make_run(str(tmp_path), name, "fast_dbfs_-3.0", {
+            "tone.commit": "abc1234\n", "command.log": stopped,
+            "transistors/run.log": " Reference value :  1.0e-07\n"})
+        with open(os.path.join(run, "transistors", "tone.sp"), "w") as handle:
+            handle.write(f"* a comment on option lines\n.options klu\n.option cshunt=1e-17\n.control\n{option}\n.endc\n")
+    entries = tone_doc.runs(str(tmp_path))
+    assert [e["trial"] for e in entries] == ["", "b"]
+    text = tone_doc.document(entries, "build/tone")
+    assert "## fast, -3 dBFS\n" in text and "## fast, -3 dBFS, run b\n" in text
+    assert "Solver: `.options klu`; `.option cshunt=1e-17`; `option reltol=5e-3 method=gear`." in text
+    assert "- fast, -3 dBFS, run b: no figures (stopped)." in text
+    assert tone_doc.folder_setting("fast_-3dBFS_b") == ("fast", "-3", "b")
+    assert tone_doc.folder_setting("fast-3dBFS") is None
+
+
 def test_tone_doc_fails_without_runs(tmp_path):
     with pytest.raises(tone_doc.DocError):
         tone_doc.runs(str(tmp_path))
