@@ -146,9 +146,10 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - xmu 0.45 did not end the stops. On commit 1fd094b, the comparator's 80 samples at slow stopped in 2 (sample 12 at 0 C at 0.573 us, sample 7 at 85 C at 0.568 us, 5 to 11 ns after the clock rose); comparator_adder's 40 samples at fast stopped in 1 (sample 32 at 7.21 us); the tone at tt, -3 dBFS stopped at 4.474 us (clock 11, 4 ns after p2 rose, both comparators still regenerating and no select on), and the tone at fast, -3 dBFS at 122.8 us (clock 314).
 - The node that the message names is the first node of the netlist that no source fixes (yp in the comparator decks, vcm in the modulator-level ones), the first one the convergence test looks at, so it tells nothing about where the solver failed. The stopped comparator sample repeats to the same time point, with 1000 Newton iterations a point as well; but the same deck with a shorter save list ran whole, and so did every other setting tried on it (xmu 0.49, 0.3, 0.2 or 0, Gear, reltol 2e-4, abstol 1e-12 or 1e-9, the default charge tolerance, vntol 1e-5). The stop is a numerical event at one time point, which any change of the path moves, not a state of the circuit. In the stopped run the outputs of the decided comparator's logic (valid, the or2's inner node) alternate by up to 0.1 mV from step to step: trapezoidal ringing on the kit cells' stiff nodes, which xmu only damps by about a fifth a step.
 - Rates, since single cases cannot tell settings apart: the tt tone deck for 60 clocks at -3, -6 and -20 dBFS stopped in 2 of 3 with trap (xmu 0.45), 1 of 3 with xmu 0.2, and none with Gear or with trap at reltol 5e-4, which took 1.8 and 1.6 times as long. The comparator's 80 samples with xmu 0.2 stopped in 1 of the first 54; with Gear at reltol 5e-4 all 80 ran, with the same worst figures (threshold error 46.5 mV, decision time 11.57 ns, lowest dip 157 mV above the first stage's threshold), at 55 s a sample against 34 s. comparator_adder's 40 samples at fast with Gear all ran, the worst 44.04 mV (sample 32, the one that trap stopped) and the 39 others within 1.3 mV of trap's, at 137 s a sample against 78 s. The comparator and comparator_adder decks now run Gear. The decision and comparator_memory decks keep trap with xmu 0.45: each ran whole at every corner tried. For a faster tone, the same 60-clock tt runs with Gear at reltol 3e-3 all ran whole in 181 to 194 s (Gear at 1e-3: 412 to 435 s; trap at 1e-3 with xmu 0.45: 238 s where whole), while Gear at 2e-3 stopped one of three (-6 dBFS, at 6.43 us) and took 262 and 284 s for the others: three runs a setting do not tell the settings apart, and the accuracy of a tone at 3e-3 against 1e-3 is not measured.
-- What the stop is. With `set ngdebug` in the control section, ngspice says what the bare message hides. Sample 12 of the comparator's samples at slow, 0 C, on commit 1fd094b (trapezoidal, xmu 0.45, Sparse 1.3), stops at the same time point on every repeat (0.572963 us), and from its first failed iteration on every node is NaN ("non-convergence, node yp is nan"); the tone deck on trapezoidal integration with KLU (a fast -3 dBFS trial, below) first printed "KLU Matrix is SINGULAR" and then NaN at vcm. Once an iteration has gone to NaN, every retry at a step cut by eight starts from it, so the step falls to 1e-20 s: the named node is only the first free node that the NaN test meets. The same sample under valgrind (memcheck, origins tracked) stopped at the same time point with no read of uninitialised memory, so the NaN comes from a computation on that state, not from stray memory. In the waveforms written up to the stop, comparator A's outputs have parted (op 0.31 V, on 1.12 V) and its first stage's output is crossing mid-rail, with steps of 270 to 540 ps while that node moves 0.1 to 0.2 V a step: the kit cells of the first stage and the SR latch switch in tens of ps, far inside one step. The device whose evaluation gives the first NaN is not found: trapping the first invalid floating-point operation (feenableexcept under gdb) stopped on a harmless one in ngspice's own start-up, and a trap armed only near the stop was not got working.
+- What the stop is. With `set ngdebug` in the control section, ngspice says what the bare message hides. Sample 12 of the comparator's samples at slow, 0 C, on commit 1fd094b (trapezoidal, xmu 0.45, Sparse 1.3), stops at the same time point on every repeat (0.572963 us), and from its first failed iteration on every node is NaN ("non-convergence, node yp is nan"); the tone deck on trapezoidal integration with KLU (a fast -3 dBFS trial, below) first printed "KLU Matrix is SINGULAR" and then NaN at vcm. Once an iteration has gone to NaN, every retry at a step cut by eight starts from it, so the step falls to 1e-20 s: the named node is only the first free node that the NaN test meets. The same sample under valgrind (memcheck, origins tracked) stopped at the same time point with no read of uninitialised memory, so the NaN comes from a computation on that state, not from stray memory. In the waveforms written up to the stop, comparator A's outputs have parted (op 0.31 V, on 1.12 V) and its first stage's output is crossing mid-rail, with steps of 270 to 540 ps while that node moves 0.1 to 0.2 V a step: the kit cells of the first stage and the SR latch switch in tens of ps, far inside one step. Why every retry inherits the NaN is in ngspice's source: its OSDI load routine (src/osdi/osdiload.c, which evaluates the kit's PSP transistors) hands each model the previous Newton iterate (CKTrhsOld) as its starting point in every mode, while ngspice's own built-in devices start a retry after a step cut from a prediction out of the accepted time points; an OSDI circuit therefore never leaves a NaN iterate once it has one. Which device's evaluation gives the first NaN is not found: trapping the first invalid floating-point operation (feenableexcept under gdb) stopped on a harmless one in ngspice's own start-up, and a trap armed only near the stop was not got working.
 - Shunt capacitors on every node (`.option cshunt=1e-17` in the netlist; in .control it is read too late and changes nothing) do not end it: the fast -3 dBFS tone on trapezoidal integration with them stopped at clock 14 (5.646 us), on Gear at reltol 5e-3 with them at clock 149 (58.4 us).
 - Gear at reltol 3e-3 does not end it either: the fast -3 dBFS tone on commit f58c15f stopped at clock 908 (354.865 us, 176 ns into the clock), and the slow one at clock 1289 (503.7 us), both while the comparators regenerated.
+- The hedge beside them, Gear at reltol 5e-3 (a branch of f58c15f), stopped at clock 3065 (1197.44 us).
 - The mend that the diagnosis points to is a run that survives a stop rather than a setting that makes one rarer: the tone written as segments, each starting from the node voltages of the one before at a quiet point of a clock (ngspice's wric writes them as .ic lines), and a segment that stops run again from the last checkpoint on a changed path. It is not built yet.
 
 ## Model, decimator and flow
