@@ -150,7 +150,7 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 - Shunt capacitors on every node (`.option cshunt=1e-17` in the netlist; in .control it is read too late and changes nothing) do not end it: the fast -3 dBFS tone on trapezoidal integration with them stopped at clock 14 (5.646 us), on Gear at reltol 5e-3 with them at clock 149 (58.4 us).
 - Gear at reltol 3e-3 does not end it either: the fast -3 dBFS tone on commit f58c15f stopped at clock 908 (354.865 us, 176 ns into the clock), and the slow one at clock 1289 (503.7 us), both while the comparators regenerated.
 - The hedge beside them, Gear at reltol 5e-3 (a branch of f58c15f), stopped at clock 3065 (1197.44 us).
-- The mend that the diagnosis points to is a run that survives a stop rather than a setting that makes one rarer: the tone written as segments, each starting from the node voltages of the one before at a quiet point of a clock (ngspice's wric writes them as .ic lines), and a segment that stops run again from the last checkpoint on a changed path. It is not built yet.
+- The mend that the diagnosis points to is a run that survives a stop rather than a setting that makes one rarer: the tone written as segments, each starting from the node voltages of the one before at a quiet point of a clock, read from the last time point of a rawfile of every node and given as .ic lines (ngspice 45 answers 'wric: no such command'), with the clock and tone sources shifted to the segment's start,, and a segment that stops run again from the last checkpoint on a changed path. It is not built yet.
 
 ## Model, decimator and flow
 
