@@ -108,8 +108,8 @@ sndr: $(PARAMS)
 
 # a coherent 2.5 kHz tone (bin 4 of 4096 clocks after 32 of warm-up) through the whole modulator on
 # transistors with the extracted core, then the model on the same corner's parameters beside it;
-# outside CI, one core, about 3 h at tt or slow (the transient at tt took 176 min of commit 4eb9444,
-# with six to eleven runs on the machine; the block runs for the model's parameters add 3 min)
+# outside CI, one core, a few hours; the transient runs in segments of 64 clocks, each from the
+# node voltages where the one before ended (begam.tone), and the block runs add 3 min
 LEVEL ?= -3
 TONE := build/tone/$(CORNER)_$(LEVEL)dBFS
 tone: $(EXTRACTED)

@@ -8,6 +8,14 @@ parameter file (begam.tone_report).
 
 The record is CLOCKS codes after WARMUP clocks; the tone sits at bin TONE_BIN of the record,
 2.5 kHz for 4096 clocks at 2.56 MHz.
+
+The transient runs in segments of SEGMENT clocks. Each segment after the first starts from the
+node voltages of the one before at a quiet point of a clock (CHECK_AT, late in p2, every phase
+steady and both comparators decided), given as .ic lines, with the phases and the tone started
+at the segment's own time. A segment that ngspice stops (its OSDI transistors keep a NaN iterate
+through every step cut; doc/failures.md, Solver stops at a comparator's regeneration) runs
+again from the state one, two or three clocks earlier, which takes another numerical path; each
+such restart is written to segments.log and stays in the record.
 """
 
 import os
@@ -28,6 +36,13 @@ TONE_BIN = 4
 READ_AT = 300e-9
 # the input is sampled at the end of p1, 170 ns into the clock (benches/phases.spice)
 SAMPLE_AT = 170e-9
+# a segment's end and start: 380 ns into a clock, after the code is read (300 ns) and before p2
+# falls (387.6 ns), so that every phase is steady there
+CHECK_AT = 380e-9
+# 64 clocks: a stopped segment costs at most that again, and a segment's start about 5 s
+SEGMENT = 64
+# restarts of a stopped segment from one, two, three clocks before its start
+RETRIES = 3
 # one core for up to seven hours: the 4128-clock tone at tt took 176 min of one core (commit 4eb9444,
 # with six to eleven runs on the 8-core machine), so the time-out leaves more than twice that
 TIMEOUT_S = 7 * 3600
@@ -51,21 +66,120 @@ def setting(name, default, kind):
     return value
 
 
-def deck(dbfs, clocks, warmup):
+def deck(dbfs, clocks, warmup, start=0.0, stop=None, state=None):
+    """The tone deck for the stretch from start to stop (the whole record by default).
+
+    The modulator core is written into the deck, its phase generator started at start; state
+    gives the node voltages that the stretch starts from, as .ic lines after the core's own.
+    A deck that ends before the record does saves every node and writes them to state.raw.
+    """
+    total = (warmup + clocks) * PERIOD
+    stop = total if stop is None else stop
     body = params.deck_body("benches/tone.sp")
     line = (f".param amp={10 ** (dbfs / 20):.9g} ftone={tone_hz(clocks):.9g} "
-            f"tstop={(warmup + clocks) * PERIOD:.9g}")
-    body, count = re.subn(r"^\.param amp=\S+ ftone=\S+ tstop=\S+$", line, body, flags=re.M)
+            f"tstop={stop - start:.9g} tshift={start:.9g}")
+    body, count = re.subn(r"^\.param amp=\S+ ftone=\S+ tstop=\S+ tshift=\S+$", line, body, flags=re.M)
     if count != 1:
-        raise params.RunError("the tone deck has no '.param amp= ftone= tstop=' line")
+        raise params.RunError("the tone deck has no '.param amp= ftone= tstop= tshift=' line")
+    core = os.path.join(params.ROOT, "benches", "modulator_core.spice")
+    include = f".include {core}"
+    if body.count(include) != 1:
+        raise params.RunError("the tone deck does not include benches/modulator_core.spice once")
+    core_body = params.deck_body("benches/modulator_core.spice")
+    core_body, count = re.subn(r"^(Xphases .* bench_phases)\s*$", r"\1 shift={tshift}", core_body, flags=re.M)
+    if count != 1:
+        raise params.RunError("the modulator core has no single 'Xphases ... bench_phases' line")
+    with open(core) as handle:
+        title = handle.readline().rstrip("\n")
+    body = body.replace(include, f"{title}\n{core_body}")
+    if state:
+        ic = "\n".join(f".ic v({name})={value:.12g}" for name, value in sorted(state.items()))
+        body, count = re.subn(r"^(\.tran .*)$", lambda m: f"* the segment's start\n{ic}\n{m.group(1)}", body, count=1,
+                              flags=re.M)
+        if count != 1:
+            raise params.RunError("the tone deck has no .tran line")
+    if stop < total:
+        body, count = re.subn(r"^save .*$", "save all", body, count=1, flags=re.M)
+        if count != 1:
+            raise params.RunError("the tone deck has no save line")
+        body, count = re.subn(r"^run$", "run\nset filetype=binary\nwrite state.raw all", body, count=1, flags=re.M)
+        if count != 1:
+            raise params.RunError("the tone deck has no run line")
     return body
 
 
-def sample_codes(table, vdd, clocks, warmup):
+def segments(total_clocks, segment):
+    """(start, stop, first clock, last clock) of each segment, times in s from the record's start.
+
+    A segment after the first starts CHECK_AT into the clock after the last one of the segment
+    before; each reads the codes of the clocks whose read time falls inside it.
+    """
+    if segment <= 0:
+        raise params.RunError(f"segment {segment} must be positive")
+    out = []
+    first = 0
+    start = 0.0
+    while first < total_clocks:
+        last = min(first + segment, total_clocks) - 1
+        stop = (last * PERIOD + CHECK_AT) if last < total_clocks - 1 else total_clocks * PERIOD
+        out.append((start, stop, first, last))
+        start = stop
+        first = last + 1
+    return out
+
+
+def raw_rows(path, times):
+    """Node voltages of an ngspice binary rawfile at the time points nearest each of times.
+
+    Returns one dict of name -> value a time, for the variables of type voltage, and the time
+    that each row holds.
+    """
+    with open(path, "rb") as handle:
+        data = handle.read()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise params.RunError(f"{path} is not a binary rawfile")
+    header = data[:mark].decode(errors="replace")
+    try:
+        nvars = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
+        npoints = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M).group(1))
+        listed = header.split("Variables:\n", 1)[1]
+    except (AttributeError, IndexError):
+        raise params.RunError(f"{path} has no variable count, point count or list") from None
+    names = []
+    for line in listed.splitlines()[:nvars]:
+        fields = line.split()
+        if len(fields) < 3 or not fields[0].isdigit():
+            raise params.RunError(f"{path}: unparsed variable line {line!r}")
+        names.append((fields[1], fields[2]))
+    if len(names) != nvars or names[0][0] != "time":
+        raise params.RunError(f"{path}: {len(names)} variables listed, not {nvars} with time first")
+    if any(kind.startswith("dims") or kind == "notype" for _, kind in names):
+        raise params.RunError(f"{path} holds a variable that is not a waveform")
+    values = np.frombuffer(data, dtype="<f8", offset=mark + len(b"Binary:\n"))
+    if values.size != nvars * npoints:
+        raise params.RunError(f"{path} holds {values.size} numbers, not {nvars} x {npoints}")
+    table = values.reshape(npoints, nvars)
+    rows = []
+    for when in times:
+        index = int(np.argmin(np.abs(table[:, 0] - when)))
+        state = {}
+        for column, (name, kind) in enumerate(names):
+            # a device's internal node (name#node) does not exist when the deck is read, so an
+            # .ic on it is ignored; the operating point of the next run solves it
+            if kind != "voltage" or "#" in name:
+                continue
+            match = re.fullmatch(r"v\((.+)\)", name)
+            state[match.group(1) if match else name] = float(table[index, column])
+        rows.append((float(table[index, 0]), state))
+    return rows
+
+
+def sample_codes(table, vdd, clocks, warmup, start=0.0):
     """Codes of clocks warmup .. warmup+clocks-1 from the linearized wrdata table.
 
-    The table holds time, code_du, time, code_dd on the deck's 1 ns grid; each clock's code is
-    read at the grid point nearest k T + READ_AT.
+    The table holds time, code_du, time, code_dd on the deck's 1 ns grid, counted from start
+    into the record; each clock's code is read at the grid point nearest k T + READ_AT.
     """
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != 4:
@@ -74,7 +188,7 @@ def sample_codes(table, vdd, clocks, warmup):
     if not np.array_equal(time, table[:, 2]):
         raise params.RunError("the code table's two time columns differ")
     step = np.median(np.diff(time))
-    targets = (warmup + np.arange(clocks)) * PERIOD + READ_AT
+    targets = (warmup + np.arange(clocks)) * PERIOD + READ_AT - start
     index = np.searchsorted(time, targets)
     index = np.clip(index, 1, time.size - 1)
     index -= (targets - time[index - 1]) < (time[index] - targets)
@@ -101,8 +215,13 @@ def write_codes(path, codes):
         handle.write("".join(f"{int(code)}\n" for code in codes))
 
 
-def transistor_run(folder, env, dbfs, clocks, warmup):
-    path = params.write_deck(folder, "tone", deck(dbfs, clocks, warmup), env)
+class Stopped(params.RunError):
+    """ngspice stopped a run before its end."""
+
+
+def run_deck(folder, env, body):
+    """Run one tone deck in folder; its log text, or Stopped with ngspice's line."""
+    path = params.write_deck(folder, "tone", body, env)
     with open(os.path.join(folder, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
@@ -111,17 +230,68 @@ def transistor_run(folder, env, dbfs, clocks, warmup):
     stop = re.search(r"^.*(timestep too small|simulation\(s\) aborted).*$", text, re.M)
     if result.returncode != 0 or stop or re.search(r"^Error", text, re.M):
         where = stop.group(0).strip() if stop else f"ngspice exit {result.returncode}"
-        raise params.RunError(f"the tone run stopped in {folder}: {where}")
+        raise Stopped(f"the tone run stopped in {folder}: {where}")
+    return text
+
+
+def segment_codes(folder, text, first, last, start):
     vdd = params.printed(text, "vdd_v")
     table_path = os.path.join(folder, "codes.txt")
     try:
         table = np.loadtxt(table_path)
     except (OSError, ValueError) as error:
         raise params.RunError(f"unreadable code table {table_path}: {error}") from None
-    codes = sample_codes(table, vdd, clocks, warmup)
+    codes = sample_codes(table, vdd, last - first + 1, first, start)
     # the 1 ns table is large and no longer needed once the codes are read
     os.remove(table_path)
     return codes
+
+
+def transistor_run(folder, env, dbfs, clocks, warmup, segment=SEGMENT):
+    """Codes of the record's clocks, from segments that each start where the one before ended."""
+    total = warmup + clocks
+    parts = segments(total, segment)
+    # states at the end of the segment before, and one to RETRIES clocks earlier
+    starts = None
+    codes = []
+    log_lines = []
+    for number, (start, stop, first, last) in enumerate(parts):
+        sub = os.path.join(folder, f"segment_{number:03d}") if len(parts) > 1 else folder
+        tries = [(0, start, None)] if starts is None else [(m, at, state) for m, (at, state) in enumerate(starts)]
+        for attempt, (back, at, state) in enumerate(tries):
+            body = deck(dbfs, clocks, warmup, start=at, stop=stop, state=state)
+            try:
+                text = run_deck(sub, env, body)
+            except Stopped as error:
+                log_lines.append(f"segment {number}: {error}")
+                if attempt + 1 == len(tries):
+                    raise
+                continue
+            if back:
+                log_lines.append(f"segment {number}: ran from {back} clock(s) before its start, {at * 1e6:.4f} us")
+            break
+        # the clocks that this run reads: from the one after its own start
+        begin = first if starts is None else int(round((at - CHECK_AT) / PERIOD)) + 1
+        got = segment_codes(sub, text, begin, last, at)
+        codes = codes[:begin] + list(got)
+        if stop < total * PERIOD:
+            raw = os.path.join(sub, "state.raw")
+            wanted = [stop - m * PERIOD for m in range(RETRIES + 1)]
+            rows = raw_rows(raw, [w - at for w in wanted])
+            # the run's own time point nearest each wanted start; the next run starts at that very
+            # time, which lies within half the 10 ns maximum step of it, still in the steady part
+            starts = []
+            for (held, state), w in zip(rows, wanted):
+                if abs(held - (w - at)) > 5e-9:
+                    raise params.RunError(f"{raw} has no time point within 5 ns of {(w - at) * 1e6:.6f} us")
+                starts.append((at + held, state))
+            # the rawfile of every node is large; the states are read out
+            os.remove(raw)
+    with open(os.path.join(folder, "segments.log"), "w") as handle:
+        handle.write(f"{len(parts)} segments of up to {segment} clocks\n" + "".join(line + "\n" for line in log_lines))
+    if len(codes) != total:
+        raise params.RunError(f"the segments gave {len(codes)} codes, not {total}")
+    return np.array(codes[warmup:], dtype=int)
 
 
 def commit():
@@ -142,12 +312,15 @@ def main(argv):
         dbfs = setting("dbfs", -3.0, float)
         clocks = setting("clocks", CLOCKS, int)
         warmup = setting("warmup", WARMUP, int)
+        segment = setting("segment", SEGMENT, int)
         if clocks <= 0 or clocks % 2 or warmup < 0:
             raise params.RunError(f"clocks {clocks} must be even and positive, warmup {warmup} not negative")
+        if segment <= RETRIES:
+            raise params.RunError(f"segment {segment} must be longer than the {RETRIES} clocks of a restart")
         folder = env["SIGNOFF_DIR"]
         with open(os.path.join(folder, "tone.commit"), "w") as handle:
             handle.write(commit() + "\n")
-        codes = transistor_run(os.path.join(folder, "transistors"), env, dbfs, clocks, warmup)
+        codes = transistor_run(os.path.join(folder, "transistors"), env, dbfs, clocks, warmup, segment)
         write_codes(os.path.join(folder, "tone.codes"), codes)
         with open(os.path.join(folder, "tone.setting"), "w") as handle:
             handle.write(f"corner = {env['SIGNOFF_CORNER']}\ndbfs = {dbfs:g}\nclocks = {clocks}\n"

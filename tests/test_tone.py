@@ -1,4 +1,5 @@
 import json
+import re
 import math
 import os
 
@@ -203,3 +204,88 @@ def test_report_holds_the_model_own_codes_within_its_spread(tmp_path):
     assert result["transistors"] == result["model_aligned"]
     assert all(result["transistors_within"].values())
     assert result["wrong_models"]["th_high_halved"]["outside"]
+
+
+def test_segments_end_late_in_p2_and_cover_every_clock():
+    period, check = tone.PERIOD, tone.CHECK_AT
+    parts = tone.segments(40, 10)
+    assert [(first, last) for _, _, first, last in parts] == [(0, 9), (10, 19), (20, 29), (30, 39)]
+    assert parts[0][0] == 0.0 and parts[-1][1] == pytest.approx(40 * period)
+    assert parts[1][0] == pytest.approx(9 * period + check)
+    for (_, stop, _, _), (start, _, _, _) in zip(parts, parts[1:]):
+        assert start == stop
+    assert [(f, l) for _, _, f, l in tone.segments(7, 10)] == [(0, 6)]
+    with pytest.raises(params.RunError):
+        tone.segments(7, 0)
+
+
+def write_raw(path, names, table):
+    header = ("Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(table)}\nVariables:\n"
+              + "".join(f"\t{i}\t{name}\t{kind}\n" for i, (name, kind) in enumerate(names)) + "Binary:\n")
+    with open(path, "wb") as handle:
+        handle.write(header.encode())
+        handle.write(np.asarray(table, dtype="<f8").tobytes())
+
+
+def test_raw_rows_reads_node_voltages_at_the_nearest_points(tmp_path):
+    names = [("time", "time"), ("v(a)", "voltage"), ("b", "voltage"), ("n.x1.m1#gp", "voltage"),
+             ("i(v1)", "current")]
+    table = [[0.0, 1.0, 2.0, 3.0, 4.0], [1e-9, 1.5, 2.5, 3.5, 4.5], [3e-9, 1.75, 2.75, 3.75, 4.75]]
+    path = str(tmp_path / "s.raw")
+    write_raw(path, names, table)
+    rows = tone.raw_rows(path, [3e-9, 1.2e-9])
+    assert rows[0] == (3e-9, {"a": 1.75, "b": 2.75})
+    assert rows[1] == (1e-9, {"a": 1.5, "b": 2.5})
+    write_raw(path, names + [("afall", "notype")], [row + [0.0] for row in table])
+    with pytest.raises(params.RunError, match="not a waveform"):
+        tone.raw_rows(path, [0.0])
+    with open(path, "rb") as handle:
+        short = handle.read()[:-8]
+    with open(path, "wb") as handle:
+        handle.write(short)
+    with pytest.raises(params.RunError):
+        tone.raw_rows(path, [0.0])
+
+
+def test_deck_of_a_later_segment_starts_from_its_state():
+    whole = tone.deck(-3.0, 32, 8)
+    assert "\nsave all" not in whole and "state.raw" not in whole and "* the segment's start" not in whole
+    assert "bench_phases shift={tshift}" in whole and "tshift=0 " not in whole
+    assert re.search(r"tstop=1\.5625e-05 tshift=0$", whole, re.M)
+    part = tone.deck(-3.0, 32, 8, start=4e-6, stop=8e-6, state={"xdut.x1p": 0.61, "ips": 0.6})
+    assert re.search(r"tstop=4e-06 tshift=4e-06$", part, re.M)
+    ic = part.index(".ic v(ips)=0.6\n.ic v(xdut.x1p)=0.61\n")
+    assert ic < part.index("\n.tran ") and ic > part.index("bench_phases shift={tshift}")
+    assert "\nsave all\n" in part and "\nrun\nset filetype=binary\nwrite state.raw all\n" in part
+
+
+def test_a_stopped_segment_runs_again_from_a_clock_before(tmp_path, monkeypatch):
+    calls = []
+
+    def run_deck(sub, env, body):
+        at = float(re.search(r"tshift=(\S+)$", body, re.M).group(1))
+        calls.append((os.path.basename(sub), at))
+        os.makedirs(sub, exist_ok=True)
+        open(os.path.join(sub, "state.raw"), "w").close()
+        if os.path.basename(sub) == "segment_001" and len([c for c in calls if c[0] == "segment_001"]) == 1:
+            raise tone.Stopped("the tone run stopped: timestep too small")
+        return "vdd_v = 1.14\n"
+
+    def segment_codes(sub, text, first, last, start):
+        return [k % 3 - 1 for k in range(first, last + 1)]
+
+    def raw_rows(path, times):
+        return [(t, {"n": 0.5}) for t in times]
+
+    monkeypatch.setattr(tone, "run_deck", run_deck)
+    monkeypatch.setattr(tone, "segment_codes", segment_codes)
+    monkeypatch.setattr(tone, "raw_rows", raw_rows)
+    codes = tone.transistor_run(str(tmp_path), {}, -3.0, 24, 6, segment=10)
+    assert list(codes) == [k % 3 - 1 for k in range(6, 30)]
+    restarts = [at for name, at in calls if name == "segment_001"]
+    assert restarts == [pytest.approx(9 * tone.PERIOD + tone.CHECK_AT),
+                        pytest.approx(8 * tone.PERIOD + tone.CHECK_AT)]
+    text = (tmp_path / "segments.log").read_text()
+    assert text.startswith("3 segments of up to 10 clocks\n")
+    assert "segment 1: the tone run stopped" in text and "segment 1: ran from 1 clock(s) before its start" in text
