@@ -105,6 +105,8 @@ The start-up deck moved from Gear to trapezoidal integration (reltol 3e-3, KLU, 
 
 The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took a log as a leftover of an earlier run when its mtime lay before the clock read at the start, and a file's mtime comes from the kernel's coarse clock, which can lag that reading by a tick, so a log written just after the start was missed (tests/test_watch.py, a line for each run once). The script now keeps the mtime of each log present at the start and takes a log as new when it was not there or its mtime changed; a test holds that a leftover log is not reported.
 
+On the decision path (commit f58c15f), two settings of the modulator-level decks were tried again for CI time, each on copies of the same tree, several runs at once on the 8 cores. Gear at reltol 3e-3 (the tone deck's setting then) on the modulator deck at tt, -0.5 and +0.5 FS, reached 17.6 to 19.3 us in 13 minutes, about 20 s a clock against 1.5 s on trapezoidal integration at the same load, and 8.6 s a clock with trtol 14 and a 100 ns maximum step; the runs were stopped there, and Gear stays off these decks. A 100 ns maximum step alone (trapezoidal, reltol 3e-3, xmu 0.45 kept) gave the same 128 codes as the CI run of 9459264 in all nine modulator runs, exact means and the analog power within 0.03 uW, in 177 to 266 s a run with eight runs on the machine, but moved adder_cm_error by up to 1.6 mV (fast, +0.5 FS: 23.88 against 25.49 mV; slow, -0.5 FS: 19.52 against 20.59 mV; tt, +0.5 FS: 23.62 against 24.36 mV), because the deck reads the adder's output common mode at each strobe between time points that lie up to 100 ns apart in p1. The deck keeps its 10 ns step; a time point forced at each strobe would let the step grow elsewhere, and is not tried yet.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
