@@ -91,7 +91,13 @@ def run_entry(folder):
         return entry
     run = os.path.dirname(found[0])
     entry["commit"] = (read_text(found[0]) or "").strip() or "unknown"
-    entry["solver"] = solver_lines(read_text(os.path.join(run, "transistors", "tone.sp")))
+    transistors = os.path.join(run, "transistors")
+    parts = sorted(glob.glob(os.path.join(transistors, "segment_*")))
+    # a run in segments keeps each segment's deck and log in its own folder
+    last = parts[-1] if parts else transistors
+    entry["solver"] = solver_lines(read_text(os.path.join(last, "tone.sp")))
+    entry["segments"] = [line for line in (read_text(os.path.join(transistors, "segments.log")) or "").splitlines()
+                         if line.strip()]
     report = read_text(os.path.join(run, "tone.json"))
     if report is not None:
         try:
@@ -100,8 +106,12 @@ def run_entry(folder):
             raise DocError(f"{run}/tone.json is not JSON: {error}") from None
         entry["status"] = "done"
         return entry
-    run_log = read_text(os.path.join(run, "transistors", "run.log"))
+    run_log = read_text(os.path.join(last, "run.log"))
     reached = last_time(run_log)
+    if reached is not None and parts:
+        # a segment's time counts from its own start, the tshift of its deck
+        shift = re.search(r"tshift=(\S+)", read_text(os.path.join(last, "tone.sp")) or "")
+        reached = reached + float(shift.group(1)) if shift else None
     entry["reached_s"] = reached
     if os.path.isfile(os.path.join(run, "tone.codes")):
         entry["status"] = "unreported"
@@ -199,6 +209,8 @@ def document(entries, tone_dir):
         out.append(f"Command: `{entry['command']}`; commit {entry.get('commit', 'unknown')}.")
         if entry.get("solver"):
             out.append("Solver: " + "; ".join(f"`{line}`" for line in entry["solver"]) + ".")
+        if entry.get("segments"):
+            out.append("Segments (begam.tone): " + "; ".join(entry["segments"]) + ".")
         out.append("")
         out.extend(done_lines(entry) if entry["status"] == "done" else stopped_lines(entry))
         out.append("")

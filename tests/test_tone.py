@@ -289,3 +289,23 @@ def test_a_stopped_segment_runs_again_from_a_clock_before(tmp_path, monkeypatch)
     text = (tmp_path / "segments.log").read_text()
     assert text.startswith("3 segments of up to 10 clocks\n")
     assert "segment 1: the tone run stopped" in text and "segment 1: ran from 1 clock(s) before its start" in text
+
+
+def test_tone_doc_reads_a_run_in_segments(tmp_path):
+    run = make_run(str(tmp_path), "fast_-3dBFS", "fast_dbfs_-3.0", {
+        "tone.commit": "abc1234\n",
+        "command.log": "tone failed: the tone run stopped in x: timestep too small\n",
+        "transistors/segments.log": "3 segments of up to 64 clocks\nsegment 1: the tone run stopped: timestep too small\n"})
+    for number, (shift, reached) in enumerate(((0, "2.0e-05"), (2.5e-05, "1.0e-06"))):
+        part = os.path.join(run, "transistors", f"segment_{number:03d}")
+        os.makedirs(part)
+        with open(os.path.join(part, "tone.sp"), "w") as handle:
+            handle.write(f".param amp=0.7 ftone=2500 tstop=1e-05 tshift={shift}\n.control\noption reltol=3e-3 method=trap\n")
+        with open(os.path.join(part, "run.log"), "w") as handle:
+            handle.write(f" Reference value :  {reached}\n")
+    entry = tone_doc.runs(str(tmp_path))[0]
+    assert entry["reached_s"] == pytest.approx(2.6e-05)
+    text = tone_doc.document([entry], "build/tone")
+    assert "Solver: `option reltol=3e-3 method=trap`." in text
+    assert "Segments (begam.tone): 3 segments of up to 64 clocks; segment 1: the tone run stopped: timestep too small." in text
+    assert "26.0 us, clock 66" in text
