@@ -152,7 +152,7 @@ On the decision path (commit f58c15f), two settings of the modulator-level decks
 - Shunt capacitors on every node (`.option cshunt=1e-17` in the netlist; in .control it is read too late and changes nothing) do not end it: the fast -3 dBFS tone on trapezoidal integration with them stopped at clock 14 (5.646 us), on Gear at reltol 5e-3 with them at clock 149 (58.4 us).
 - Gear at reltol 3e-3 does not end it either: the fast -3 dBFS tone on commit f58c15f stopped at clock 908 (354.865 us, 176 ns into the clock), and the slow one at clock 1289 (503.7 us), both while the comparators regenerated.
 - The hedge beside them, Gear at reltol 5e-3 (a branch of f58c15f), stopped at clock 3065 (1197.44 us).
-- The mend that the diagnosis points to is a run that survives a stop rather than a setting that makes one rarer: the tone written as segments, each starting from the node voltages of the one before at a quiet point of a clock, read from the last time point of a rawfile of every node and given as .ic lines (ngspice 45 answers 'wric: no such command'), with the clock and tone sources shifted to the segment's start,, and a segment that stops run again from the last checkpoint on a changed path. It is not built yet.
+- The mend that the diagnosis points to is a run that survives a stop rather than a setting that makes one rarer, and begam.tone now runs the tone so (commit ed3e03b): the record in segments of 64 clocks, each after the first starting 380 ns into a clock (late in p2, every phase steady, both comparators decided) from the node voltages that the segment before held there, read from the last time point of a rawfile of every node and given as .ic lines (ngspice 45 answers 'wric: no such command'; a device's internal nodes are left to the operating point), with the phase generator and the tone started at the segment's own time (a negative delay, which ngspice's pulse and sine sources read periodically). A segment that stops runs again from the state one, two or three clocks before its start, which takes another numerical path, and segments.log keeps each restart. At fast, -3 dBFS, a 40-clock tone in four segments of 10 clocks gave the same 32 codes as the same tone in one run, both on Gear at reltol 3e-3 and on trapezoidal integration at reltol 3e-3 (signoff sim of the tone bench with clocks 32, warmup 8, segment 10 and 64). With a stop no longer the end of a run, the tone deck went back to trapezoidal integration, the modulator decks' setting, at about 1.5 s a clock against 2.4 s on Gear at 3e-3.
 
 ## Model, decimator and flow
 
