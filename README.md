@@ -52,30 +52,30 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 9459264 (`bash .ci/run` with an empty HOME and ../shared beside it) exited 0 in 65.8 minutes, eight runs at once on the 8 cores with three tone runs at nice 19 on the same machine: all 38 rows of begam met (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Commits after it change only documents, comments, the Makefile's `comparator` target and the tone deck; CI runs neither that target nor the tone.
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit c8a4f19 (`HOME=$(mktemp -d) taskset -c 4-7 bash .ci/run`, ../shared beside it) exited 0 in 72.9 minutes on four of the 8 cores, with three tone runs on the other four: all 38 rows of begam met with the same figures as in the CI run of 9459264 (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Of the decks that CI runs, only the phase generator changed since 9459264 (a start time, 0 in every CI deck).
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## CI time
 
-CI (.ci/run) prints the analysis time of every ngspice run. The first table sums them from the CI run of 9459264 on a clean clone (empty HOME, ../shared beside it), eight runs at once on the 8 cores of an AMD EPYC (family 23), with three tone runs at nice 19 on the same machine. The fault runs are not in the list.
+CI (.ci/run) prints the analysis time of every ngspice run. The first table sums them from the CI run of c8a4f19 on a clean clone (empty HOME, ../shared beside it), restricted to four cores of an AMD EPYC (family 23) with three tone runs on the other four. The fault runs are not in the list.
 
 | Bench | Runs | Each run | Seconds a run | CPU minutes |
 |---|---|---|---|---|
-| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast), Gear | 233 | 166.9 |
-| comparator | 83 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow, the nominal at tt, slow and fast), Gear | 94 | 129.9 |
-| modulator | 9 | 144 clocks | 425 | 63.8 |
-| model_agreement | 15 | three transistor runs of 272 clocks (791 s each) and their block decks | 214 | 53.4 |
-| idle | 1 | 272 clocks | 768 | 12.8 |
-| decision (new) | 4 | a seven-step threshold search of both comparators, then 12 timed clocks (tt, slow, fast, slow at 85 C) | 170 | 11.3 |
-| comparator_memory (new) | 3 | ten bisection steps of 13 clocks | 132 | 6.6 |
-| startup | 3 | 1 us ramp and 48 clocks | 125 | 6.2 |
-| int1_step, int2_step, adder_step | 9 | a step sequence | 24 to 95 | 9.3 |
-| model_sndr | 4 | four block decks | 71 | 4.8 |
+| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast), Gear | 120 | 86.2 |
+| comparator | 83 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow, the nominal at tt, slow and fast), Gear | 52 | 72.3 |
+| modulator | 9 | 144 clocks | 198 to 304 | 38.1 |
+| model_agreement | 15 | three transistor runs of 272 clocks (455 to 490 s each) and their block decks | 126 | 31.6 |
+| decision | 4 | a seven-step threshold search of both comparators, then 12 timed clocks (tt, slow, fast, slow at 85 C) | 143 | 9.5 |
+| idle | 1 | 272 clocks | 427 | 7.1 |
+| startup | 3 | 1 us ramp and 48 clocks | 80 | 4.0 |
+| comparator_memory | 3 | ten bisection steps of 13 clocks | 72 | 3.6 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 16 to 46 | 5.0 |
+| model_sndr | 4 | four block decks | 40 | 2.7 |
 | adder_alone, comparator_alone | 2 | their own configurations | 4 and 11 | 0.3 |
-| total | | | | 465.3 |
+| total | | | | 260.3 |
 
-CI took 465.3 CPU minutes against 222.2 in the two-core run of 3b4a491 below; four things account for the difference. The load of eight runs at once: the decks that did not change ran 1.18 to 1.38 times as long as there (a modulator run 425 against 361 s, idle 768 against 557 s, start-up 125 against 102 s). Gear on the comparator and comparator_adder decks, which trapezoidal integration stopped in 2 of 80 and 1 of 40 samples with the valid logic: side by side, at the same load, 55 against 34 s a comparator sample and 137 against 78 s a comparator_adder sample (doc/failures.md, Solver stops at a comparator's regeneration). The nominal comparator at all three corners for the dip rows (two runs more). And the decision and comparator_memory benches, 17.9 CPU minutes. At 465 CPU minutes CI is three times its aim of 160, and on two cores it would run well over its two-hour limit; the issue on CI time on the decision path takes that up.
+The same decks took 465.3 CPU minutes in the CI run of 9459264, eight runs at once on the 8 cores with three tone runs beside them: the load alone moves a run's time by up to a factor of two (a modulator run 425 against 198 to 304 s here, a comparator_adder sample 233 against 120 s), so a CPU total is only comparable at the same load. At 260 CPU minutes CI is still over its aim of 160, and on two cores it would take about 130 minutes of ngspice, over the two-hour limit with the build and the faults; the issue on CI time on the decision path takes that up (doc/failures.md, Simulation time, has the settings tried on this decision path).
 
 The second table is the CI run of 3b4a491, on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on the same kind of machine, nothing else on it; the fault runs are not in it either.
 
