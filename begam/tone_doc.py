@@ -96,7 +96,9 @@ def run_entry(folder):
     # a run in segments keeps each segment's deck and log in its own folder
     last = parts[-1] if parts else transistors
     entry["solver"] = solver_lines(read_text(os.path.join(last, "tone.sp")))
-    entry["segments"] = [line for line in (read_text(os.path.join(transistors, "segments.log")) or "").splitlines()
+    # the run folder's absolute path says nothing in a document
+    entry["segments"] = [re.sub(r" in /\S+:", ":", line)
+                         for line in (read_text(os.path.join(transistors, "segments.log")) or "").splitlines()
                          if line.strip()]
     report = read_text(os.path.join(run, "tone.json"))
     if report is not None:

@@ -295,7 +295,7 @@ def test_tone_doc_reads_a_run_in_segments(tmp_path):
     run = make_run(str(tmp_path), "fast_-3dBFS", "fast_dbfs_-3.0", {
         "tone.commit": "abc1234\n",
         "command.log": "tone failed: the tone run stopped in x: timestep too small\n",
-        "transistors/segments.log": "3 segments of up to 64 clocks\nsegment 1: the tone run stopped: timestep too small\n"})
+        "transistors/segments.log": "3 segments of up to 64 clocks\nsegment 1: the tone run stopped in /x/segment_001: timestep too small\n"})
     for number, (shift, reached) in enumerate(((0, "2.0e-05"), (2.5e-05, "1.0e-06"))):
         part = os.path.join(run, "transistors", f"segment_{number:03d}")
         os.makedirs(part)

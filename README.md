@@ -98,7 +98,15 @@ The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 C
 
 ## The modulator on a tone
 
-`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. No tone of the present decision path is whole: on commit 1fd094b, with trapezoidal integration, the -3 dBFS tones stopped in ngspice at tt (clock 11), fast (clock 314) and slow (clock 2636), each while a comparator regenerated and with no select on a wrong code (doc/tone.md, `make tone-doc`; doc/failures.md, The tone beside the model). The tone deck now runs Gear, which passed those points at fast and tt and was past clock 1000 with no stop, still going, when this was written; a whole tone then takes about 7 to 8 hours of one core. The three tones of commit 4eb9444, before the comparator's first stage and valid, ran whole:
+`make tone` runs a coherent 2.5 kHz tone, 4096 clocks after 32 of warm-up, through the whole modulator on transistors with the extracted core, and sets SNDR, SNR, the in-band harmonics and the shares of DU, DN and DD codes beside the noise-off model on the same run's parameters, held to the model's spread over 16 tone phases. ngspice stops a long run now and then while a comparator regenerates: an iteration goes to NaN and, since its OSDI transistors start every retry from the last iterate, the run never leaves it (doc/failures.md, Solver stops at a comparator's regeneration). Every solver setting tried stopped a 4128-clock tone somewhere, so begam.tone runs the record in segments of 64 clocks, each from the node voltages where the one before ended, and runs a stopped segment again from one to three clocks earlier; a 40-clock tone in four segments gave the codes of the same tone in one run. On the decision path (commit ed3e03b, trapezoidal integration at reltol 3e-3, one core each, about 2 h 10 min with CI on the machine), with each restart listed in doc/tone.md (`make tone-doc`):
+
+| Tone | SNDR, transistors | SNDR, model (spread over 16 phases) | SNR, transistors | DU, DN, DD shares, transistors | segments run again |
+|---|---|---|---|---|---|
+| tt, -3 dBFS | 76.51 dB | 77.80 dB (74.41 to 79.00) | 82.63 dB | 24.95, 50.10, 24.95 % | 5 of 65 |
+| fast, -3 dBFS | 70.48 dB | 50.84 dB (50.10 to 56.43) | 78.25 dB | 24.44, 51.12, 24.44 % | 10 of 65 (11 restarts) |
+| slow, -3 dBFS | still running when this was written | | | | |
+
+At tt every figure lies within the model's spread. At fast the code shares lie within it and the transistors beat the model by 14 to 20 dB in SNDR: the model at fast clips x1 and x2 at 0.36 FS, below their normal swing (the review of the landed design, R19; the issue on the noise estimate and output limits at fast), so the fast SNDR and SNR stand as misses of the model, not of the circuit. A halved upper threshold lands outside the spread in all three shares at each tone; a doubled int2 leak lands inside it, so the tone cannot tell that fault, and int2_retention measures the leak instead. Before the decision path, the three tones of commit 4eb9444 ran whole in one run each:
 
 | Tone | SNDR, transistors | SNDR, model (spread over 16 phases) | SNR, transistors | DU, DN, DD shares, transistors | DN share, model spread |
 |---|---|---|---|---|---|
@@ -146,7 +154,7 @@ Each target that runs for more than a minute prints a line as each of its ngspic
 | `make layout` | draws the adder and the comparator with Magic, matches and extracts them | about 10 s |
 | `make model` | block runs at a corner (CORNER=slow by default), written to build/model/CORNER/begam_params.svh | about 4 min |
 | `make sndr` | a coherent 2.5 kHz tone through that model, SNDR from a Hann-windowed FFT; makes the parameter file only if a cell, netlist, bench or begam/params.py is newer | under a minute with the file |
-| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), then the noise-off model on the same run's parameters beside it; one core, outside CI | about 7 to 8 h with Gear (estimated from 60-clock runs and from 1041 clocks in about 2 h at fast, with CI on the machine); 176 to 186 min of transient with trapezoidal integration at commit 4eb9444, before the comparator's first stage; then 3 min of block runs for the model |
+| `make tone` | a coherent 2.5 kHz tone, 4096 clocks, through the whole modulator on transistors at CORNER (slow) and LEVEL (-3 dBFS), in segments of 64 clocks, then the noise-off model on the same run's parameters beside it; one core, outside CI | about 2 h of transient at tt and fast with four runs on the machine (commit ed3e03b), a little over 2 min a segment; then 3 min of block runs for the model |
 | `make tone-doc` | doc/tone.md from every run folder of make tone in build/tone | seconds |
 | `make budget` | the error budget at slow, doc/budget.md | not timed here |
 | `make decim` | the decimator's Icarus testbench, then its stock OpenROAD flow | not timed here |

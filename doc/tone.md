@@ -6,29 +6,140 @@ Each run is the coherent tone (bin 4 of the record) through the whole modulator 
 
 ## slow, -3 dBFS
 
-Command: `make tone CORNER=slow LEVEL=-3`; commit 1fd094b.
+Command: `make tone CORNER=slow LEVEL=-3`; commit ed3e03b.
+Solver: `.option rshunt=1e11`; `.options klu`; `option reltol=3e-3 method=trap xmu=0.45 chgtol=1e-16`.
 
-No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00102987, timestep = 1.25e-20: trouble with node "vcm".
-The transient last reached 1029.9 us, clock 2636.
+No figures (unfinished): no codes and no failure line: the run was still going or was cut off.
+The transient last reached 1600.2 us, clock 4096.
+
+## slow, -3 dBFS, run gear3e-3
+
+Command: `make tone CORNER=slow LEVEL=-3`; commit f58c15f.
+Solver: `.options klu`; `option reltol=3e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000503697, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 503.7 us, clock 1289.
 
 ## tt, -3 dBFS
 
-Command: `make tone CORNER=tt LEVEL=-3`; commit 1fd094b.
+Command: `make tone CORNER=tt LEVEL=-3`; commit ed3e03b.
+Solver: `.option rshunt=1e11`; `.options klu`; `option reltol=3e-3 method=trap xmu=0.45 chgtol=1e-16`.
+Segments (begam.tone): 65 segments of up to 64 clocks; segment 29: the tone run stopped: run simulation(s) aborted; segment 29: ran from 1 clock(s) before its start, 724.5938 us; segment 34: the tone run stopped: run simulation(s) aborted; segment 34: ran from 1 clock(s) before its start, 849.5958 us; segment 46: the tone run stopped: run simulation(s) aborted; segment 46: ran from 1 clock(s) before its start, 1149.6002 us; segment 55: the tone run stopped: run simulation(s) aborted; segment 55: ran from 1 clock(s) before its start, 1374.5979 us; segment 58: the tone run stopped: run simulation(s) aborted; segment 58: ran from 1 clock(s) before its start, 1449.6027 us.
 
-No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47394e-06, timestep = 1.25e-20: trouble with node "vcm".
-The transient last reached 4.5 us, clock 11.
+2500 Hz at -3 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
+
+| figure | transistors | model | model spread | within |
+|---|---|---|---|---|
+| SNDR (dB) | 76.51 | 77.80 | 74.41 .. 79.00 | yes |
+| SNR (dB) | 82.63 | 85.30 | 76.06 .. 87.22 | yes |
+| DU share (%) | 24.95 | 24.98 | 24.46 .. 25.24 | yes |
+| DN share (%) | 50.10 | 50.05 | 49.51 .. 51.07 | yes |
+| DD share (%) | 24.95 | 24.98 | 24.46 .. 25.24 | yes |
+| amplitude (FS) | 0.7079 | 0.7079 | | |
+| HD2 (dBc) | -96.9 | -102.1 | | |
+| HD3 (dBc) | -84.8 | -89.4 | | |
+| HD4 (dBc) | -96.0 | -94.6 | | |
+| HD5 (dBc) | -83.1 | -84.4 | | |
+| HD6 (dBc) | -86.3 | -90.6 | | |
+| HD7 (dBc) | -82.3 | -81.2 | | |
+
+- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
+- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
+
+## tt, -3 dBFS, run gear3e-3
+
+Command: `make tone CORNER=tt LEVEL=-3`; commit f58c15f.
+Solver: `.options klu`; `option reltol=3e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000852913, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 852.9 us, clock 2183.
 
 ## fast, -3 dBFS
 
-Command: `make tone CORNER=fast LEVEL=-3`; commit 1fd094b.
+Command: `make tone CORNER=fast LEVEL=-3`; commit ed3e03b.
+Solver: `.option rshunt=1e11`; `.options klu`; `option reltol=3e-3 method=trap xmu=0.45 chgtol=1e-16`.
+Segments (begam.tone): 65 segments of up to 64 clocks; segment 2: the tone run stopped: run simulation(s) aborted; segment 2: ran from 1 clock(s) before its start, 49.5983 us; segment 3: the tone run stopped: run simulation(s) aborted; segment 3: ran from 1 clock(s) before its start, 74.5995 us; segment 5: the tone run stopped: run simulation(s) aborted; segment 5: ran from 1 clock(s) before its start, 124.6005 us; segment 6: the tone run stopped: run simulation(s) aborted; segment 6: ran from 1 clock(s) before its start, 149.6037 us; segment 29: the tone run stopped: run simulation(s) aborted; segment 29: ran from 1 clock(s) before its start, 724.5956 us; segment 35: the tone run stopped: run simulation(s) aborted; segment 35: ran from 1 clock(s) before its start, 874.5985 us; segment 41: the tone run stopped: run simulation(s) aborted; segment 41: ran from 1 clock(s) before its start, 1024.5982 us; segment 46: the tone run stopped: run simulation(s) aborted; segment 46: ran from 1 clock(s) before its start, 1149.6022 us; segment 50: the tone run stopped: run simulation(s) aborted; segment 50: ran from 1 clock(s) before its start, 1249.5951 us; segment 59: the tone run stopped: run simulation(s) aborted; segment 59: the tone run stopped: run simulation(s) aborted; segment 59: ran from 2 clock(s) before its start, 1474.2086 us.
 
-No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000122832, timestep = 1.25e-20: trouble with node "vcm".
-The transient last reached 122.8 us, clock 314.
+2500 Hz at -3 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
+
+| figure | transistors | model | model spread | within |
+|---|---|---|---|---|
+| SNDR (dB) | 70.48 | 50.84 | 50.10 .. 56.43 | NO (miss) |
+| SNR (dB) | 78.25 | 56.86 | 55.55 .. 63.45 | NO (miss) |
+| DU share (%) | 24.44 | 24.83 | 24.29 .. 25.17 | yes |
+| DN share (%) | 51.12 | 50.34 | 49.63 .. 51.42 | yes |
+| DD share (%) | 24.44 | 24.83 | 24.29 .. 25.20 | yes |
+| amplitude (FS) | 0.7079 | 0.7077 | | |
+| HD2 (dBc) | -94.7 | -66.4 | | |
+| HD3 (dBc) | -78.7 | -59.6 | | |
+| HD4 (dBc) | -82.5 | -61.9 | | |
+| HD5 (dBc) | -77.4 | -57.7 | | |
+| HD6 (dBc) | -85.3 | -60.0 | | |
+| HD7 (dBc) | -74.7 | -58.2 | | |
+
+- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
+- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
+
+## fast, -3 dBFS, run gear3e-3
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit f58c15f.
+Solver: `.options klu`; `option reltol=3e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000354865, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 354.9 us, clock 908.
+
+## fast, -3 dBFS, run gear3e-3-cshunt
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit 7f4eb7a.
+Solver: `.options klu`; `.option cshunt=1e-17`; `option reltol=3e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): the tone run stopped: ngspice exit -15 (ngspice was ended by signal 15, from outside the run: the solver did not stop it).
+The transient last reached 584.5 us, clock 1496.
+
+## fast, -3 dBFS, run gear3e-3-cshunt-itl4
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit 0221e01.
+Solver: `.options klu`; `.option cshunt=1e-17`; `option reltol=3e-3 method=gear chgtol=1e-16 itl4=100`.
+
+No figures (stopped): the tone run stopped: ngspice exit -15 (ngspice was ended by signal 15, from outside the run: the solver did not stop it).
+The transient last reached 572.8 us, clock 1466.
+
+## fast, -3 dBFS, run gear5e-3
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit 7da7ba4.
+Solver: `.options klu`; `option reltol=5e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00119744, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 1197.4 us, clock 3065.
+
+## fast, -3 dBFS, run gear5e-3-cshunt
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit 0b28dde.
+Solver: `.options klu`; `.option cshunt=1e-17`; `option reltol=5e-3 method=gear chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.83795e-05, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 58.4 us, clock 149.
+
+## fast, -3 dBFS, run trap-cshunt
+
+Command: `make tone CORNER=fast LEVEL=-3`; commit d5aa3b8.
+Solver: `.options klu`; `.option cshunt=1e-17`; `option reltol=3e-3 method=trap xmu=0.45 chgtol=1e-16`.
+
+No figures (stopped): ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.64605e-06, timestep = 1.25e-20: trouble with node "vcm".
+The transient last reached 5.6 us, clock 14.
 
 ## Misses
 
-- slow, -3 dBFS: no figures (stopped).
-- tt, -3 dBFS: no figures (stopped).
-- fast, -3 dBFS: no figures (stopped).
+- fast, -3 dBFS: SNDR (dB) outside the model's spread.
+- fast, -3 dBFS: SNR (dB) outside the model's spread.
+- slow, -3 dBFS: no figures (unfinished).
+- slow, -3 dBFS, run gear3e-3: no figures (stopped).
+- tt, -3 dBFS, run gear3e-3: no figures (stopped).
+- fast, -3 dBFS, run gear3e-3: no figures (stopped).
+- fast, -3 dBFS, run gear3e-3-cshunt: no figures (stopped).
+- fast, -3 dBFS, run gear3e-3-cshunt-itl4: no figures (stopped).
+- fast, -3 dBFS, run gear5e-3: no figures (stopped).
+- fast, -3 dBFS, run gear5e-3-cshunt: no figures (stopped).
+- fast, -3 dBFS, run trap-cshunt: no figures (stopped).
 
 Causes of the misses are kept in the design failures note, section 'The tone beside the model'.
