@@ -85,7 +85,7 @@ Review of the third-order plan and the DAC timing
      - critical
      - A first stage on each comparator output with its threshold below the common-mode dip feeds the latch; a comparator is valid when exactly one output has crossed and its latch agrees; the DAC's selects wait for both comparators
      - the comparator and comparator_adder benches print each output's lowest level in the dip beside the first stage's threshold, at every corner and in their mismatch samples (rows dip_crossings, dip_crossings_mismatch, dip_crossings_adder, dip_crossings_adder_mismatch); the decision bench (ladder, both comparators, decoder and DAC, the input at each bisected threshold and 2 mV either side after a clock at the opposite extreme) prints the time from p2 to the first select and any select other than the clock's own code (rows select_delay, wrong_selects, undecided_clocks at every corner and their _hot twins at slow, 85 C); comparator_memory reads each threshold after DD, DN and DU (row threshold_error_memory); the fast -3 dBFS tone run whole
-     - yes: the decision path is built and drawn, and every row above is met on the extraction in the CI runs of 9459264 and c8a4f19 (12.2 ns from p2 to the first select at slow and 0 C, 10.2 ns at 85 C, 7.7 ns at tt, 5.3 ns at fast; no wrong select and no undecided clock; no first-stage crossing in any clock, the lowest dip 157 mV above the first stage's threshold over the 80 comparator samples at slow). The -3 dBFS tone at fast ran whole on commit ed3e03b (`make tone CORNER=fast LEVEL=-3`, SNDR 70.48 dB, code shares within the model's spread), and at tt (76.51 dB, every figure within the spread), in segments of 64 clocks: ngspice still stops now and then in a comparator's regeneration (a NaN iteration that its OSDI transistors carry through every retry), and begam.tone runs such a segment again from an earlier clock (10 of 65 segments at fast, 5 at tt; doc/tone.md; doc/failures.md, Solver stops at a comparator's regeneration)
+     - yes: the decision path is built and drawn, and every row above is met on the extraction in the CI runs of 9459264 and c8a4f19 (12.2 ns from p2 to the first select at slow and 0 C, 10.2 ns at 85 C, 7.7 ns at tt, 5.3 ns at fast; no wrong select and no undecided clock; no first-stage crossing in any clock, the lowest dip 157 mV above the first stage's threshold over the 80 comparator samples at slow). The -3 dBFS tone at fast ran whole on commit ed3e03b (`make tone CORNER=fast LEVEL=-3`, SNDR 70.48 dB, code shares within the model's spread), at tt (76.51 dB, every figure within the spread) and at slow (78.43 dB, SNDR and SNR within the spread, the code shares just outside it), in segments of 64 clocks: ngspice still stops now and then in a comparator's regeneration (a NaN iteration that its OSDI transistors carry through every retry), and begam.tone runs such a segment again from an earlier clock (10 of 65 segments at fast, 5 at tt, 6 at slow; doc/tone.md; doc/failures.md, Solver stops at a comparator's regeneration)
    * - T2. The third-order weights assumed an x3 that is fresh at the strobe. int3 auto-zeroes in p1, so the adder would see x3 of the clock before and the planned weights put a pole at -1.5
      - major
      - x3 taken in p2r like x1, the NTF written for that timing, f1 = 1.81, f2 = 3.74, f3 = 2.38, rounded with Ci = 3 Ca by the model's maximum stable amplitude and SNDR

@@ -172,5 +172,5 @@ On the decision path (commit f58c15f), two settings of the modulator-level decks
 - The tt, -3 dBFS and slow, -20 dBFS tones of the same commit were ended at 586 and 540 us by a kill aimed at the repeat above, which matched every `ngspice -b tone.sp` process of the machine; the solver did not stop them. They are to be run again after the DAC mend.
 - The three tones of commit 4eb9444 ran whole on the extracted core (`make tone CORNER=slow LEVEL=-3`, `CORNER=tt LEVEL=-3`, `CORNER=slow LEVEL=-20`, one core each, started together, with CI and other runs sharing the machine; 176 min of transient at tt), past clock 731 with no solver stop, after the ladder mend of ec79d14 and with no change to the DAC timing; so the earlier stop is not reproduced, and the DAC starting p2 on the previous code remains as described above. SNDR lies within the noise-off model's spread over 16 tone phases at all three (76.73, 76.25 and 59.31 dB); the code shares lie just outside it at all three, always with fewer DN codes than the model (49.12 against at least 49.17 % at slow -3 dBFS, two codes of 4096; 49.41 against 49.85 % at tt; 59.86 against 59.96 % at slow -20 dBFS), and the SNR at tt lies 1.1 dB under it. These are listed as misses in doc/tone.md. Two causes were found by model runs on each run's own parameter file (begam.tone_report.model_runs, called from Python outside make and CI, with its phase list at 64 in place of 16 on the run's begam_params.svh, and at 16 on a copy with TH_HIGH 0.1692 and TH_LOW -0.1696 FS at tt or 0.1761 and -0.1759 FS at slow): over 64 tone phases in place of 16 the model's spread covers every transistor figure of all three runs (at tt DN 49.24 to 50.95 %, SNR 76.35 to 92.80 dB; at slow -20 dBFS DN 59.77 to 63.38 %), so 16 phases undersample how far the phase alone moves the shares; and at tt the model's thresholds, from the comparator bench's estimate of the adder, are 0.1729 and -0.1721 FS, where the comparator_adder runs of the CI run of dbd34e4 put the thresholds through the real adder at the modulator's adder common mode (about +24 mV) near 0.169 FS, 4 mV inward; with those thresholds the 16-phase spread covers every tt figure (DN 48.78 to 50.66 %, SNR 76.48 to 87.47 dB). At slow the two threshold sources agree within 0.3 mV, and the copy with the real-adder thresholds still leaves the slow -3 dBFS shares outside its 16-phase spread (DN 49.22 to 50.88 %), so there only the phase sampling accounts for the miss. The report keeps its 16 phases and the runs stay listed as misses; the mends are the model's thresholds taken from comparator_adder at the modulator's common mode, and a report band over more phases, each to be judged against the two wrong models before it replaces the present one.
 - On the decision path (commit 1fd094b, trapezoidal integration with xmu 0.45), `make tone LEVEL=-3` stopped at every corner with "timestep too small" during a comparator's regeneration, with no select on a wrong code: at tt at 4.474 us (clock 11, 4 ns after p2 rose, all selects still off), at fast at 122.8 us (clock 314) and at slow at 1029.9 us (clock 2636), the three started together on one core each (Solver stops at a comparator's regeneration). The same tone deck on Gear at reltol 1e-3 (a copy of that tree with only the integration method changed), started at fast and tt about an hour later, passed both earlier stop points and had reached 406.6 us (clock 1041) at fast and 390.6 us (clock 1000) at tt with no stop at 02:04, the fast one still going when this note was written; at about 1.8 times the time a clock of trapezoidal integration a whole tone takes about 7 to 8 hours of one core, longer than a session. The tone deck now runs Gear. No tone of the decision path is whole, so doc/tone.md has no figures for it, and the fast tone stays the open test of design review T1.
-- The tones of commit f58c15f (Gear at reltol 3e-3, one run each) stopped at fast (clock 908), slow (clock 1289) and tt (clock 2183), and four fast trials beside them stopped too (Gear at 5e-3 at clock 3065; shunt capacitors on trapezoidal integration at clock 14 and on Gear at 5e-3 at clock 149) or were ended for cores when the segmented runs started (shunt capacitors on Gear at 3e-3, with and without 100 Newton iterations a point, past clock 1460); doc/tone.md lists each with its commit and solver lines. On commit ed3e03b the tone in segments ran whole at fast and tt: at tt every figure within the model's spread (SNDR 76.51 dB against 74.41 to 79.00), at fast the code shares within it but SNDR 70.48 dB and SNR 78.25 dB far above the model's 50.10 to 56.43 and 55.55 to 63.45 dB, because the model at fast clips x1 and x2 at its output limits (0.36 FS) below their normal swing (the review of the landed design, R19), so the fast misses are the model's. ngspice stopped 11 segment runs at fast and 5 at tt, each run again from one clock earlier (two for one at fast).
+- The tones of commit f58c15f (Gear at reltol 3e-3, one run each) stopped at fast (clock 908), slow (clock 1289) and tt (clock 2183), and four fast trials beside them stopped too (Gear at 5e-3 at clock 3065; shunt capacitors on trapezoidal integration at clock 14 and on Gear at 5e-3 at clock 149) or were ended for cores when the segmented runs started (shunt capacitors on Gear at 3e-3, with and without 100 Newton iterations a point, past clock 1460); doc/tone.md lists each with its commit and solver lines. On commit ed3e03b the tone in segments ran whole at fast and tt: at tt every figure within the model's spread (SNDR 76.51 dB against 74.41 to 79.00), at fast the code shares within it but SNDR 70.48 dB and SNR 78.25 dB far above the model's 50.10 to 56.43 and 55.55 to 63.45 dB, because the model at fast clips x1 and x2 at its output limits (0.36 FS) below their normal swing (the review of the landed design, R19), so the fast misses are the model's. At slow it ran whole too, SNDR 78.43 dB and SNR 87.49 dB within the spread and the code shares just outside it (DN 49.37 against 49.51 to 50.59 %), the miss of the earlier tones. ngspice stopped 11 segment runs at fast, 5 at tt and 7 at slow, each run again from one clock earlier or, for one segment at fast and one at slow, two.
 - A doubled int2 leak lands inside the noise-off model's spread over 16 tone phases in every figure (SNDR, SNR and the DU, DN and DD shares) at -3 and at -20 dBFS, and so does a leak four times as large; only eight and sixteen times leave it, by SNDR (begam.tone_report's model runs on a slow parameter file of make model, outside CI). At -3 dBFS the phases alone move the SNDR over 74.4 to 79.0 dB and the DN share over 46.6 to 49.9 %, more than a leak of 2.2 % a period moves them, and lag-one pairs of codes and the lowest noise bins did not separate it either. A halved upper threshold lands outside in all three shares. So one noise-off tone record cannot tell a doubled int2 leak from the model; the leak is measured directly by int2_step's hold period (int2_retention) and checked against the dead band by model_sndr.

@@ -8,9 +8,27 @@ Each run is the coherent tone (bin 4 of the record) through the whole modulator 
 
 Command: `make tone CORNER=slow LEVEL=-3`; commit ed3e03b.
 Solver: `.option rshunt=1e11`; `.options klu`; `option reltol=3e-3 method=trap xmu=0.45 chgtol=1e-16`.
+Segments (begam.tone): 65 segments of up to 64 clocks; segment 2: the tone run stopped: run simulation(s) aborted; segment 2: ran from 1 clock(s) before its start, 49.6024 us; segment 24: the tone run stopped: run simulation(s) aborted; segment 24: ran from 1 clock(s) before its start, 599.5940 us; segment 29: the tone run stopped: run simulation(s) aborted; segment 29: ran from 1 clock(s) before its start, 724.5964 us; segment 42: the tone run stopped: run simulation(s) aborted; segment 42: ran from 1 clock(s) before its start, 1049.6036 us; segment 49: the tone run stopped: run simulation(s) aborted; segment 49: the tone run stopped: run simulation(s) aborted; segment 49: ran from 2 clock(s) before its start, 1224.2097 us; segment 63: the tone run stopped: run simulation(s) aborted; segment 63: ran from 1 clock(s) before its start, 1574.6006 us.
 
-No figures (unfinished): no codes and no failure line: the run was still going or was cut off.
-The transient last reached 1600.2 us, clock 4096.
+2500 Hz at -3 dBFS, 4096 clocks after 32 of warm-up, on the extracted core. The model runs the same tone on the same run's parameters (begam_params.svh of this corner) with its noise off, at 16 tone phases; 'model' is the phase aligned with the transistor tone, 'spread' the range over all phases.
+
+| figure | transistors | model | model spread | within |
+|---|---|---|---|---|
+| SNDR (dB) | 78.43 | 77.39 | 74.60 .. 81.01 | yes |
+| SNR (dB) | 87.49 | 80.76 | 79.49 .. 87.87 | yes |
+| DU share (%) | 25.32 | 25.24 | 24.71 .. 25.24 | NO (miss) |
+| DN share (%) | 49.37 | 49.51 | 49.51 .. 50.59 | NO (miss) |
+| DD share (%) | 25.32 | 25.24 | 24.71 .. 25.24 | NO (miss) |
+| amplitude (FS) | 0.7079 | 0.7079 | | |
+| HD2 (dBc) | -91.7 | -97.2 | | |
+| HD3 (dBc) | -81.3 | -88.9 | | |
+| HD4 (dBc) | -96.7 | -87.7 | | |
+| HD5 (dBc) | -85.9 | -89.7 | | |
+| HD6 (dBc) | -90.9 | -88.4 | | |
+| HD7 (dBc) | -90.4 | -83.8 | | |
+
+- Wrong model th_high_halved: every phase lands outside the model's spread in DU share (%), DN share (%), DD share (%).
+- Wrong model leak2_doubled: inside the model's spread in every figure at some phase; this record cannot tell it from the model (a miss of the comparison).
 
 ## slow, -3 dBFS, run gear3e-3
 
@@ -130,9 +148,11 @@ The transient last reached 5.6 us, clock 14.
 
 ## Misses
 
+- slow, -3 dBFS: DU share (%) outside the model's spread.
+- slow, -3 dBFS: DN share (%) outside the model's spread.
+- slow, -3 dBFS: DD share (%) outside the model's spread.
 - fast, -3 dBFS: SNDR (dB) outside the model's spread.
 - fast, -3 dBFS: SNR (dB) outside the model's spread.
-- slow, -3 dBFS: no figures (unfinished).
 - slow, -3 dBFS, run gear3e-3: no figures (stopped).
 - tt, -3 dBFS, run gear3e-3: no figures (stopped).
 - fast, -3 dBFS, run gear3e-3: no figures (stopped).
