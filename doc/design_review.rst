@@ -95,7 +95,7 @@ Review of the third-order plan and the DAC timing
      - major
      - Faster decks, never fewer rows: trapezoidal integration for the quantizer decks, the modulator-level decks at reltol 3e-3 on KLU, the comparator_adder search with one run fewer a sample and then its seven steps in one transient, the start-up deck on trapezoidal integration; a CPU table of every bench
      - .ci/run prints the analysis time of every ngspice run; the CPU table in the README comes from one whole CI run; doc/failures.md (Simulation time) compares each faster deck's figures with the old deck's and with converged runs
-     - partly: the CPU table is in the README, from the CI run of 3b4a491 on two cores (exit 0 in 2 h 10 min, 9.6 minutes over the two-hour limit, 222.2 CPU minutes); begam's total is still over 160 CPU minutes until the modulator-level decks can loosen after T1's mend, and begam3's rows are still to come; the CI run of 9459264 (eight at once on 8 cores, 65.8 minutes) took 465.3 CPU minutes, with Gear on the comparator and comparator_adder decks against the solver stops and the decision and comparator_memory benches added (README, CI time)
+     - partly: the CPU table is in the README, from the CI run of 3b4a491 on two cores (exit 0 in 2 h 10 min, 9.6 minutes over the two-hour limit, 222.2 CPU minutes); begam's total is still over 160 CPU minutes until the modulator-level decks can loosen after T1's mend, and begam3's rows are still to come; the CI run of 9459264 (eight at once on 8 cores, 65.8 minutes) took 465.3 CPU minutes, with Gear on the comparator and comparator_adder decks against the solver stops and the decision and comparator_memory benches added; the same decks took 260.3 CPU minutes in the CI run of c8a4f19 on four cores with three tone runs beside it, the difference being load (README, CI time)
    * - T4. int3's CS3 samples x2 in p1 while int2 integrates, so int2's load in p1 triples while the plan booked int2 and int3 at half the landed int2's power
      - major
      - int2 and int3 keep the landed int2's size and current; begam3 draws about 100 uW at typical

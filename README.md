@@ -106,7 +106,7 @@ The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 C
 | fast, -3 dBFS | 70.48 dB | 50.84 dB (50.10 to 56.43) | 78.25 dB | 24.44, 51.12, 24.44 % | 10 of 65 (11 restarts) |
 | slow, -3 dBFS | 78.43 dB | 77.39 dB (74.60 to 81.01) | 87.49 dB | 25.32, 49.37, 25.32 % | 6 of 65 (7 restarts) |
 
-At tt every figure lies within the model's spread. At slow SNDR and SNR lie within it and the code shares just outside it, with fewer DN codes than the model (49.37 against 49.51 to 50.59 %), as in the tones of 4eb9444; they are listed as misses. At fast the code shares lie within it and the transistors beat the model by 14 to 20 dB in SNDR: the model at fast clips x1 and x2 at 0.36 FS, below their normal swing (the review of the landed design, R19; the issue on the noise estimate and output limits at fast), so the fast SNDR and SNR stand as misses of the model, not of the circuit. A halved upper threshold lands outside the spread in all three shares at each tone; a doubled int2 leak lands inside it, so the tone cannot tell that fault, and int2_retention measures the leak instead. Before the decision path, the three tones of commit 4eb9444 ran whole in one run each:
+At tt every figure lies within the model's spread. At slow SNDR and SNR lie within it and the code shares just outside it, with fewer DN codes than the model (49.37 against 49.51 to 50.59 %), as in the tones of 4eb9444; they are listed as misses. At fast the code shares lie within it and the transistors beat the model by 14 to 20 dB in SNDR: the model at fast clips x1 and x2 at 0.36 FS, below their normal swing (the review of the landed design, R19; the issue on the noise estimate and output limits at fast), so the fast SNDR and SNR stand as misses of the model, not of the circuit. The planted wrong models behave as in the earlier tones (below). Before the decision path, the three tones of commit 4eb9444 ran whole in one run each:
 
 | Tone | SNDR, transistors | SNDR, model (spread over 16 phases) | SNR, transistors | DU, DN, DD shares, transistors | DN share, model spread |
 |---|---|---|---|---|---|
