@@ -1,8 +1,8 @@
 """model_agreement: a 256-clock transistor run at one DC level, then the model from its states.
 
-The model takes its parameters from block runs at the same corner, starts from the
-transistor run's x1 and x2 at the start of the window, sees the same input and runs
-with its noise off, so the two means differ only by the model's own error.
+The model takes its parameters from block runs at the same corner, made once for all three
+levels (params.shared_parameters); it starts from the transistor run's x1 and x2 at the start
+of the window, sees the same input and runs with its noise off, so the two means differ only by the model's own error.
 """
 
 import os
@@ -75,7 +75,9 @@ def main(argv):
         folder = env["SIGNOFF_DIR"]
         # one run at a time: signoff gives a command bench one core, as it gives each deck
         run = transistor_run(os.path.join(folder, "transistors"), env, level)
-        values, notes = params.parameters(env)
+        # the block runs once for the three levels of a corner, not at each level
+        values, notes, shared = params.shared_parameters(env)
+        print(f"block runs: {os.path.basename(shared)}", file=sys.stderr)
         path = os.path.join(folder, "begam_params.svh")
         params.write_parameters(path, values, notes, env)
         image = model.build(path, os.path.join(folder, "model"))

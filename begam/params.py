@@ -9,6 +9,8 @@ its step corrected for the share kept. The output limits come from a DC sweep of
 and int2's inverters.
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -294,6 +296,50 @@ def parameters(env, run=True):
         run_blocks(env)
     runs = read_blocks(env["SIGNOFF_DIR"])
     return derive(runs, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]) + 273.15)
+
+
+def block_key(env):
+    """A digest of all that the block runs read: the header without its title line and the
+    bench's own level (no block deck reads the level), the netlist, every bench file, and
+    the code that writes and reads the decks."""
+    digest = hashlib.sha256()
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        lines = handle.read().splitlines()[1:]
+    lines = [line for line in lines if not re.fullmatch(r"\s*\.param\s+level\s*=\s*\S+\s*", line, re.I)]
+    digest.update("\n".join(lines).encode())
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        digest.update(f"\n{name}={env[name]}".encode())
+    files = [env["SIGNOFF_NETLIST"]]
+    files += sorted(os.path.join(ROOT, "benches", name) for name in os.listdir(os.path.join(ROOT, "benches")))
+    files += [os.path.join(ROOT, "begam", name) for name in ("params.py", "steps.py")]
+    for path in files:
+        digest.update(f"\n{os.path.basename(path)}\n".encode())
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    return digest.hexdigest()[:16]
+
+
+def shared_parameters(env):
+    """The parameters from block runs made once for all runs of a bench that share a corner.
+
+    The runs of a bench at one corner (the agreement at three levels) need the same block
+    runs. They go to a folder beside the runs' own, named by block_key, under a lock: the
+    first run to get there makes them, the others wait and read them. A folder without its
+    'done' mark (a failed or stopped attempt) is made again. Returns the values, the notes and
+    the folder.
+    """
+    shared = os.path.join(os.path.dirname(os.path.abspath(env["SIGNOFF_DIR"])), f"blocks-{block_key(env)}")
+    with open(shared + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = os.path.join(shared, "done")
+        if not os.path.exists(done):
+            os.makedirs(shared, exist_ok=True)
+            run_blocks({**env, "SIGNOFF_DIR": shared})
+            with open(done, "w") as handle:
+                handle.write(f"block runs made by {env['SIGNOFF_DIR']}\n")
+        runs = read_blocks(shared)
+    values, notes = derive(runs, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]) + 273.15)
+    return values, notes, shared
 
 
 def write_parameters(path, values, notes, env):

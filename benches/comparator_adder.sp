@@ -42,14 +42,16 @@ Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 .control
-* Gear 2 at reltol 5e-4 with a 0.1 fC charge tolerance: with the valid logic, trapezoidal
-* integration (xmu 0.45) stopped 1 of the 40 samples at fast during regeneration; Gear ran all 40,
-* each threshold error of the 39 others within 1.3 mV of trap's, at 137 s a sample against 78 s
+* Gear 2 at reltol 1e-3 with a 0.1 fC charge tolerance. With the valid logic, trapezoidal
+* integration (xmu 0.45) at reltol 5e-4 stopped 1 of the 40 samples at fast during regeneration; Gear ran all 40,
+* each threshold error of the 39 others within 1.3 mV of trap's, at 137 s at 5e-4 a sample against 78 s
 * (doc/failures.md, Solver stops at a comparator's regeneration). Trap at 5e-4 had read every
 * threshold within 0.053 mV of reltol 1e-4 at fast (doc/failures.md, Simulation time).
+* Reltol 1e-3 read 37 of the 40 samples at fast within 0.15 mV of reltol 5e-4 and 3 of them one
+* bisection step apart (0.88 to 1.17 mV), in fewer iterations (doc/failures.md, Simulation time).
 option klu
 option rshunt=1e12
-option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
+option reltol=1e-3 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
 save v(a) v(b) v(yp) v(yn) v(vdd) v(vddd) v(clkc) v(stagein) v(vstage) v(stageout)
 save v(xq.xcmpa.op) v(xq.xcmpa.on) v(xq.xcmpa.opb) v(xq.xcmpa.onb)
 save v(xq.xcmpb.op) v(xq.xcmpb.on) v(xq.xcmpb.opb) v(xq.xcmpb.onb)

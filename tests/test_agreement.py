@@ -90,7 +90,7 @@ def command(monkeypatch, tmp_path):
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
         "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "core.spice")})
     monkeypatch.setattr(params, "run_ngspice", lambda folder, deck: calls["log"])
-    monkeypatch.setattr(params, "parameters", lambda env: ({}, {}))
+    monkeypatch.setattr(params, "shared_parameters", lambda env: ({}, {}, str(tmp_path / "blocks-key")))
     monkeypatch.setattr(params, "write_parameters", lambda path, values, notes, env: None)
     monkeypatch.setattr(model, "build", lambda path, folder: "image")
     monkeypatch.setattr(model, "run", run_model)

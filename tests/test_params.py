@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import shutil
 
 import numpy as np
 import pytest
@@ -126,3 +128,66 @@ def test_the_noise_deck_takes_every_cap_on_the_summing_node(tmp_path):
     fills = params.noise_fills(str(netlist))
     assert {"CS", "CI", "CC", "CMO", "CMX"} <= set(fills)
     assert all(fill.startswith("cap_cmim w=") for name, fill in fills.items() if name not in ("NMOS", "PMOS", "CLOAD"))
+
+
+def shared_env(tmp_path, level, title=None, corner_line=".lib models mos_tt"):
+    """Two runs of a bench at one corner: a header each, the level's own line in it."""
+    folder = tmp_path / "spec" / f"tt_level_{level}"
+    os.makedirs(folder, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {title or f'tt level={level}'}\n{corner_line}\n.param vdd=1.2\n.param level={level}\n")
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": NETLIST,
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "27"}
+
+
+def test_the_block_key_leaves_out_only_the_title_and_the_level(tmp_path):
+    key = params.block_key(shared_env(tmp_path / "a", "0.0"))
+    assert params.block_key(shared_env(tmp_path / "b", "0.5")) == key
+    assert params.block_key(shared_env(tmp_path / "c", "0.0", corner_line=".lib models mos_ss")) != key
+    env = shared_env(tmp_path / "d", "0.0")
+    assert params.block_key({**env, "SIGNOFF_TEMP": "85"}) != key
+    other = tmp_path / "other.spice"
+    other.write_text(open(NETLIST).read() + "* one more line\n")
+    assert params.block_key({**env, "SIGNOFF_NETLIST": str(other)}) != key
+
+
+def test_no_block_deck_reads_the_level():
+    # block_key drops the header's level line, which holds only while no block deck reads it
+    for name in params.DECKS:
+        text = open(os.path.join(params.ROOT, "benches", f"{name}.sp")).read()
+        assert not re.search(r"\{[^}]*\blevel\b", text), name
+    for name in ("int1_noise", "inverter_swing"):
+        text = open(os.path.join(params.ROOT, "benches", f"{name}.sp.in")).read()
+        assert not re.search(r"\{[^}]*\blevel\b", text), name
+
+
+def test_the_block_runs_are_made_once_for_the_levels_of_a_corner(tmp_path, monkeypatch):
+    made = []
+
+    def fake_blocks(env):
+        made.append(env["SIGNOFF_DIR"])
+        source = run_folder(tmp_path / "source", 210.0, -185.0)["SIGNOFF_DIR"]
+        shutil.copytree(source, env["SIGNOFF_DIR"], dirs_exist_ok=True)
+
+    monkeypatch.setattr(params, "run_blocks", fake_blocks)
+    first = params.shared_parameters(shared_env(tmp_path, "0.0"))
+    second = params.shared_parameters(shared_env(tmp_path, "0.5"))
+    assert len(made) == 1
+    assert first[2] == second[2] == made[0]
+    assert os.path.dirname(made[0]) == str(tmp_path / "spec")
+    assert first[0] == second[0]
+    assert first[0]["TH_HIGH"] == pytest.approx(0.210 / VDD)
+
+
+def test_block_runs_without_their_done_mark_are_made_again(tmp_path, monkeypatch):
+    calls = []
+
+    def failing_blocks(env):
+        calls.append(env["SIGNOFF_DIR"])
+        raise params.RunError("ngspice failed")
+
+    monkeypatch.setattr(params, "run_blocks", failing_blocks)
+    for level in ("0.0", "0.5"):
+        with pytest.raises(params.RunError):
+            params.shared_parameters(shared_env(tmp_path, level))
+    assert len(calls) == 2

@@ -107,6 +107,15 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 
 On the decision path (commit f58c15f), two settings of the modulator-level decks were tried again for CI time, each on copies of the same tree, several runs at once on the 8 cores. Gear at reltol 3e-3 (the tone deck's setting then) on the modulator deck at tt, -0.5 and +0.5 FS, reached 17.6 to 19.3 us in 13 minutes, about 20 s a clock against 1.5 s on trapezoidal integration at the same load, and 8.6 s a clock with trtol 14 and a 100 ns maximum step; the runs were stopped there, and Gear stays off these decks. A 100 ns maximum step alone (trapezoidal, reltol 3e-3, xmu 0.45 kept) gave the same 128 codes as the CI run of 9459264 in all nine modulator runs, exact means and the analog power within 0.03 uW, in 177 to 266 s a run with eight runs on the machine, but moved adder_cm_error by up to 1.6 mV (fast, +0.5 FS: 23.88 against 25.49 mV; slow, -0.5 FS: 19.52 against 20.59 mV; tt, +0.5 FS: 23.62 against 24.36 mV), because the deck reads the adder's output common mode at each strobe between time points that lie up to 100 ns apart in p1. The deck keeps its 10 ns step; a time point forced at each strobe would let the step grow elsewhere, and is not tried yet.
 
+On the DAC that waits for its decision (commit 648e573), the settings were tried again for CI time, one at a time, each by `signoff sim` on a copy of the tree, eight to ten runs at once on the 8 cores, with `rusage all` in the later trials and in a copy of the landed deck run beside them, so that Newton iterations compare where seconds at another load do not. The landed modulator deck, run beside them, gave exactly the codes and figures of the CI run of c8a4f19.
+
+- trtol 14 on the modulator, idle and agreement decks (10 ns step kept): the modulator run at tt, -0.5 FS and the agreement's transistor run at the same level both stopped with "timestep too small" at vcm at 19.318 us (clock 49; the two decks take the same path up to there). The seven other modulator runs gave the same 128 codes in 151 to 195 s, the idle run 0 FS in 294 s, and the two other agreement runs the same 256 codes in 292 and 337 s (455 to 490 s in the CI run of c8a4f19 at another load). Not kept: a stopped run fails its row.
+- chgtol 1e-15 (from 1e-16) on the modulator deck: 14 to 18 % fewer iterations than the landed deck beside it (tt 86206 to 95384 against 100200 to 111437; fast 76862 to 90571 against 93133 to 108756) and the same codes at tt and fast, but at slow, -0.5 and +0.5 FS, 14 of the 128 codes differ from the landed deck's, which the same deck at reltol 1e-3 gives exactly. Not kept.
+- A 20 ns maximum step (from 10 ns) on the modulator deck: the same 128 codes in all nine runs and the analog power within 0.03 uW, with 4 to 6 % fewer iterations (tt 95693 to 106785, fast 87178 to 105017), but adder_cm_error moved by up to 1.6 mV (fast, +0.5 FS: 23.89 against 25.49 mV). Not kept.
+- The reference for those figures, reltol 1e-3 at tt and slow, -0.5 and +0.5 FS (462 to 469 s, 224052 to 225061 iterations at tt): the same codes as the landed deck, and adder_cm_error 23.83 and 23.60 mV at tt (landed 24.83 and 24.36), 21.85 and 21.63 mV at slow (landed 20.59 and 19.97). The landed deck's own error in that figure is thus 1 to 1.7 mV, as large as the moves of the two trials above, which still fail the test of the same figures.
+- comparator_adder at reltol 1e-3 (from 5e-4), still Gear: side by side, nominal at tt, slow and fast, 101130 to 107477 iterations against 132609 to 136055 (23 % fewer) and 104 to 116 s against 134 to 142 s. threshold_error_mv moved by at most 0.09 mV at the three corners, the common-mode figures by at most 0.30 mV (threshold_cm_above at slow 41.49 against 41.35 mV, threshold_cm_below 61.87 against 62.17). Of the 40 samples at fast, 37 read every figure within 0.15 mV of the CI run of c8a4f19 and three moved by one bisection step (samples 39, 27 and 32 by 0.88, 1.14 and 1.17 mV); the mismatch row's worst went from 44.04 to 45.21 mV (sample 32, the sample that trapezoidal integration had stopped). No run stopped. Kept: a bisection reads a threshold to within 0.65 mV, so one step is the search's own resolution.
+- The agreement's block runs (int1_step, int2_step, adder_step, the comparator bench, the noise and swing decks) were made at each of its three levels, 167 s of the 622 to 657 s of each level in the CI run of c8a4f19, and all three gave the same parameter file. They are now made once a corner (begam.params.shared_parameters): beside the level runs, in a folder named by a digest of the header without its title and level line, the netlist and every bench file, under a lock, so the first level to reach it makes them and the others read them. At tt, -0.5, 0 and +0.5 FS this gave the same parameter file as the CI run of c8a4f19 at every level and 256 same codes at each.
+
 ## Clock, decoder and DAC drafts
 
 - The clock draft drove every phase inverted (three inverters on each true output). Two stages now drive each true output and one smaller stage its complement, which keeps the skew at 13 ps at slow.
