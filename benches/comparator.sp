@@ -33,13 +33,15 @@ Xstagen stageout stagein 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 Xstagep stageout stagein vstage vstage sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 .control
-* Gear 2 at reltol 5e-4 with a 0.1 fC charge tolerance: with the valid logic, trapezoidal
-* integration (xmu 0.45) stopped 2 of the 80 samples during regeneration; Gear ran all 80, with
-* each threshold error of the 78 others within one 1 mV bisection step and each decision time
-* within 0.35 ns, at 55 s a sample against 34 s (doc/failures.md, Solver stops at a
-* comparator's regeneration)
+* Gear 2 at reltol 1e-3 with a 0.1 fC charge tolerance. With the valid logic, trapezoidal
+* integration (xmu 0.45) at reltol 5e-4 stopped 2 of the 80 samples during regeneration; Gear ran
+* all 80, with each threshold error of the 78 others within one 1 mV bisection step and each
+* decision time within 0.35 ns, at 55 s a sample against 34 s (doc/failures.md, Solver stops at a
+* comparator's regeneration). Reltol 1e-3 against 5e-4 took a fifth less time, moved one
+* threshold by one step in 6 of the 81 runs at slow and kept the worst threshold error (46.5 mV);
+* the worst decision time read 11.50 against 11.57 ns (doc/failures.md, Simulation time).
 option rshunt=1e12
-option reltol=5e-4 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
+option reltol=1e-3 vntol=1e-6 abstol=1e-10 itl4=100 method=gear chgtol=1e-16
 save v(a) v(b) v(clk) i(vcmp) i(vdd) v(vdd) v(vddd) v(stagein) v(vstage) v(stageout)
 save v(xcmpa.op) v(xcmpa.on) v(xcmpa.opb) v(xcmpa.onb) v(xcmpb.op) v(xcmpb.on) v(xcmpb.opb) v(xcmpb.onb)
 op

@@ -114,6 +114,7 @@ On the DAC that waits for its decision (commit 648e573), the settings were tried
 - A 20 ns maximum step (from 10 ns) on the modulator deck: the same 128 codes in all nine runs and the analog power within 0.03 uW, with 4 to 6 % fewer iterations (tt 95693 to 106785, fast 87178 to 105017), but adder_cm_error moved by up to 1.6 mV (fast, +0.5 FS: 23.89 against 25.49 mV). Not kept.
 - The reference for those figures, reltol 1e-3 at tt and slow, -0.5 and +0.5 FS (462 to 469 s, 224052 to 225061 iterations at tt): the same codes as the landed deck, and adder_cm_error 23.83 and 23.60 mV at tt (landed 24.83 and 24.36), 21.85 and 21.63 mV at slow (landed 20.59 and 19.97). The landed deck's own error in that figure is thus 1 to 1.7 mV, as large as the moves of the two trials above, which still fail the test of the same figures.
 - comparator_adder at reltol 1e-3 (from 5e-4), still Gear: side by side, nominal at tt, slow and fast, 101130 to 107477 iterations against 132609 to 136055 (23 % fewer) and 104 to 116 s against 134 to 142 s. threshold_error_mv moved by at most 0.09 mV at the three corners, the common-mode figures by at most 0.30 mV (threshold_cm_above at slow 41.49 against 41.35 mV, threshold_cm_below 61.87 against 62.17). Of the 40 samples at fast, 37 read every figure within 0.15 mV of the CI run of c8a4f19 and three moved by one bisection step (samples 39, 27 and 32 by 0.88, 1.14 and 1.17 mV); the mismatch row's worst went from 44.04 to 45.21 mV (sample 32, the sample that trapezoidal integration had stopped). No run stopped. Kept: a bisection reads a threshold to within 0.65 mV, so one step is the search's own resolution.
+- The comparator bench at reltol 1e-3 (from 5e-4), still Gear: the nominal at slow took 36.3 s against 45.1 s, two runs at once side by side. Over its 81 runs at slow (the nominal and 40 samples at 0 and at 85 C) six moved one threshold by one 1 mV bisection step (the nominal's lower threshold -199.5 to -200.5 mV), the worst threshold error stayed 46.5 mV (sample 40 at 85 C) and the worst decision time read 11.503 against 11.572 ns (sample 30 at 0 C); the decision times lie 0.02 to 0.09 ns lower, and by up to 0.24 ns where a threshold, and with it the 2 mV overdrive, moved a step. No run stopped. Kept, as the step is the search's resolution: at trapezoidal integration a move of 0.33 ns had kept the deck at 5e-4.
 - The agreement's block runs (int1_step, int2_step, adder_step, the comparator bench, the noise and swing decks) were made at each of its three levels, 167 s of the 622 to 657 s of each level in the CI run of c8a4f19, and all three gave the same parameter file. They are now made once a corner (begam.params.shared_parameters): beside the level runs, in a folder named by a digest of the header without its title and level line, the netlist and every bench file, under a lock, so the first level to reach it makes them and the others read them. At tt, -0.5, 0 and +0.5 FS this gave the same parameter file as the CI run of c8a4f19 at every level and 256 same codes at each.
 
 ## Clock, decoder and DAC drafts
