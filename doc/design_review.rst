@@ -95,7 +95,7 @@ Review of the third-order plan and the DAC timing
      - major
      - Faster decks, never fewer rows: trapezoidal integration for the quantizer decks, the modulator-level decks at reltol 3e-3 on KLU, the comparator_adder search with one run fewer a sample and then its seven steps in one transient, the start-up deck on trapezoidal integration; a CPU table of every bench
      - .ci/run prints the analysis time of every ngspice run; the CPU table in the README comes from one whole CI run; doc/failures.md (Simulation time) compares each faster deck's figures with the old deck's and with converged runs
-     - partly: the CPU table is in the README, from the CI run of 3b4a491 on two cores (exit 0 in 2 h 10 min, 9.6 minutes over the two-hour limit, 222.2 CPU minutes); begam's total is still over 160 CPU minutes until the modulator-level decks can loosen after T1's mend, and begam3's rows are still to come; the CI run of 9459264 (eight at once on 8 cores, 65.8 minutes) took 465.3 CPU minutes, with Gear on the comparator and comparator_adder decks against the solver stops and the decision and comparator_memory benches added; the same decks took 260.3 CPU minutes in the CI run of c8a4f19 on four cores with three tone runs beside it, the difference being load (README, CI time)
+     - partly: the CPU table in the README is from the CI run of 0ae33ae on a clean clone restricted to two cores with nothing else on the machine, which exited 0 in 2 h 8 min, 8 minutes over the two-hour limit, with 228.5 CPU minutes of ngspice against the 160 of the aim and no run over 12 CPU minutes (the agreement at -0.5 FS with the block runs it makes for all three levels, 10.7); comparator_adder and comparator, on Gear against the solver stops, take 133 of them. Of the settings tried on the decision path, trtol 14 still stopped a modulator run, chgtol 1e-15 moved 14 codes at slow and a 20 ns step moved adder_cm_error by 1.6 mV; reltol 1e-3 on the two quantizer decks (a fifth less time, thresholds within one bisection step) and the agreement's block runs made once a corner were kept (doc/failures.md, Simulation time); the quantizer decks on trapezoidal integration with a Gear run only where a run stops are the next step, and begam3's rows are still to come
    * - T4. int3's CS3 samples x2 in p1 while int2 integrates, so int2's load in p1 triples while the plan booked int2 and int3 at half the landed int2's power
      - major
      - int2 and int3 keep the landed int2's size and current; begam3 draws about 100 uW at typical

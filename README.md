@@ -15,7 +15,7 @@ Each integrator is non-inverting on each side (its p-side input drives outp), so
 
 ## Results
 
-The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam, begam_adder and begam_comparator each ended in SIGNOFF PASS in the CI run of 9459264 (below), with signoff/pending empty. The figures come from that run's `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
+The adder and both comparators are drawn (layout/, `make layout`) and every row below simulates them from their Magic extraction; the integrators, the ladder, the clocks, the decoder and the DAC are schematics with estimated wire loads. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. begam, begam_adder and begam_comparator each ended in SIGNOFF PASS in the CI run of 0ae33ae (CI time, below), with signoff/pending empty. The figures come from that run's `signoff run signoff/begam.toml` (extracted core), except where the last column names another command. The datasheet (doc/datasheet.md, `make datasheet`) gives every row with its source, the power of each block and the plots of the model.
 
 | Row | Limit | Figure | Corners | Source and run |
 |---|---|---|---|---|
@@ -30,12 +30,12 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int2_cm_overshoot | 10 % | 0.013 % worst | tt, slow, fast | the same runs |
 | adder_overshoot | 10 % | 0.014 %, 0 %, 0.069 % | tt, slow, fast | extracted adder, `signoff sim signoff/begam.toml adder_step --corner tt,slow,fast` |
 | threshold_error | 60 mV | 46.5 mV, worst of 80 samples (margin 13.5 mV) | slow, 0 and 85 C | extracted comparators with their first stage, comparator bench (`make mc` runs the same samples) |
-| decision_time | 40 ns | 11.57 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
+| decision_time | 40 ns | 11.50 ns, worst of 80 samples | slow, 0 and 85 C | the same runs |
 | comparator_energy (stretch) | 150 fJ | 197 fJ, missed | tt | extracted comparator; its wiring adds about 50 fJ; 193 fJ before the first stage (CI run of dbd34e4) |
 | adder_cm_error (own row) | 40 mV | 19.8 to 25.5 mV above VDD/2 | tt, slow, fast | extracted core, modulator bench |
 | threshold_error_adder (own row) | 60 mV | 9.4, 12.3 and 13.7 mV | tt, slow, fast | extracted core, comparator_adder bench |
-| threshold_error_adder_mismatch (own row) | 60 mV | 44.0 mV, worst of 40 samples (margin 16.0 mV) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
-| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48.2 to 62.2 mV below, 41.3 to 48.4 mV above | tt, slow, fast | the same runs |
+| threshold_error_adder_mismatch (own row) | 60 mV | 45.2 mV, worst of 40 samples (margin 14.8 mV) | fast | the same bench (`make comparator-adder-mc` runs the same samples) |
+| threshold_cm_below, threshold_cm_above (own rows) | 40 mV | 48.3 to 61.9 mV below, 41.5 to 48.4 mV above | tt, slow, fast | the same runs |
 | threshold_error_memory (own row) | 60 mV | 10.2, 11.1 and 9.2 mV, worst over the codes DD, DN and DU of the clock before | tt, slow, fast | extracted comparators, comparator_memory bench |
 | dip_crossings, dip_crossings_adder and their _mismatch rows (own rows) | 0 clocks | 0 in every clock of every run; the lowest dip lies 157 mV above the first stage's threshold over the 80 samples at slow | tt, slow, fast; the samples of threshold_error and threshold_error_adder_mismatch | comparator and comparator_adder benches, begam.dip |
 | select_delay, select_delay_hot (own rows) | 40 ns | 7.7, 12.2 and 5.3 ns; 10.2 ns at slow, 85 C | tt, slow, fast; slow at 85 C | extracted comparators, decision bench (ladder, both comparators, decoder and DAC) |
@@ -45,56 +45,40 @@ The adder and both comparators are drawn (layout/, `make layout`) and every row 
 | int1_retention, int2_retention (own rows) | 0.98 | int1 0.986, 0.986, 0.983; int2 0.989, 0.989, 0.987 | tt, slow, fast | extracted adder as load, int1_step and int2_step, a period held with no input |
 | int2_gain (own row) | 0.45 to 0.55 | 0.475, 0.478, 0.469 | tt, slow, fast | extracted adder as load, int2_step, its step gain corrected for the share kept (a2 = 1/2) |
 | int1_retention_stretch, int2_retention_stretch (own stretch rows) | 0.99 | the same figures, missed | tt, slow, fast | the same runs |
-| peak_sndr | 70 dB | 75.8 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
-| dynamic_range (stretch) | 80 dB | 72.68 dB, missed | slow | the same run; its error budget is in doc/budget.md |
+| peak_sndr | 70 dB | 75.5 dB at -2 dBFS | slow | model, parameters from block runs on the extracted core, model_sndr |
+| dynamic_range (stretch) | 80 dB | 71.89 dB, missed | slow | the same run; its error budget is in doc/budget.md |
 | model_agreement | 0.02 FS | 0 FS at -0.5, 0 and +0.5 FS | tt | model against a 256-clock transistor run of the extracted core, model_agreement |
 | decimator_bench, decimator_reset | 0 | 0 failures in 152 words, 0 unknown outputs | one run | RTL in Icarus, decim_bench |
 | decimator_setup_slack, hold_slack | 0 ns | 192.8 ns setup (slow), 0.13 ns hold (fast) | kit slow and fast, 5 % derate | routed netlist, stock OpenROAD flow, decim_flow |
 | decimator_route | 0 | 0 violations | one run | the same flow |
 
-The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit c8a4f19 (`HOME=$(mktemp -d) taskset -c 4-7 bash .ci/run`, ../shared beside it) exited 0 in 72.9 minutes on four of the 8 cores, with three tone runs on the other four: all 38 rows of begam met with the same figures as in the CI run of 9459264 (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Of the decks that CI runs, only the phase generator changed since 9459264 (a start time, 0 in every CI deck).
+The three figures of a row are tt, slow and fast in that order. CI on a clean clone of commit 0ae33ae (two cores, nothing else on the machine; CI time, below) exited 0: all 38 rows of begam met (the stretch rows comparator_energy, dynamic_range and both retention stretches missed, as above), all four planted faults of begam and the layout fault of begam_comparator caught, SIGNOFF PASS for begam, begam_adder and begam_comparator, and signoff/pending empty. Against the CI run of c8a4f19 only the rows of the quantizer decks and the model moved, by their looser tolerance (doc/failures.md, Simulation time): decision_time 11.57 to 11.50 ns, threshold_error_adder_mismatch 44.04 to 45.21 mV, threshold_error_adder 13.69 to 13.67 mV, threshold_cm_above 41.35 to 41.49 mV, threshold_cm_below 48.23 to 48.27 mV, comparator_energy 197.0 to 196.5 fJ, and the model's peak_sndr 75.80 to 75.48 dB and dynamic_range 72.68 to 71.89 dB at slow, whose parameters take the comparator bench's thresholds (the lower one at slow moved one 1 mV step); every other figure is the same.
 
 The model takes its parameters from block runs on the netlist under test at the same corner (`make model`): each integrator's leak measured from a period it holds with no input (1.37 % for int1 and 1.10 % for int2 a period at slow), its gain from its step corrected for the share kept, the adder's extracted gains and strobe error, both comparator thresholds, the output limits of the integrators and a noise estimate. In the CI run of dbd34e4 (model_sndr at slow) it peaks at 75.93 dB at -2 dBFS, and its dynamic range, a stretch row, is 72.75 dB. The leaky loop leaves the output at zero for DC inputs under its dead band, 1.78e-4 FS of either sign at slow with the noise on (the same run). The error budget at slow is in doc/budget.md (`make budget`). `make crossings` ran every block bench at five crossings of the ranges, on the schematic of an earlier commit, and every row held (doc/crossings.md); it has not been rerun with the present integrators. Plots of the drawn blocks are in doc/begam_adder.png, doc/begam_comparator.png and doc/begam_core.png.
 
 ## CI time
 
-CI (.ci/run) prints the analysis time of every ngspice run. The first table sums them from the CI run of c8a4f19 on a clean clone (empty HOME, ../shared beside it), restricted to four cores of an AMD EPYC (family 23) with three tone runs on the other four. The fault runs are not in the list.
+CI (.ci/run) prints the analysis time of every ngspice run, and `python3 scripts/cpu_table.py ci.log` sums them by bench into the table below. It comes from the CI run of 0ae33ae on a clean clone restricted to two cores with nothing else on the machine (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, ../shared beside it, an AMD EPYC of family 23), which ended with exit 0 in 2 h 8 min (09:14 to 11:22), 8 minutes over CI's two-hour limit, with SIGNOFF PASS for begam, begam_adder and begam_comparator, 4 of 4 faults and the layout fault caught and signoff/pending empty; the fault runs are not in the table.
 
-| Bench | Runs | Each run | Seconds a run | CPU minutes |
+| Bench | Decks with a transient | Seconds a deck | Longest run (s) | CPU minutes |
 |---|---|---|---|---|
-| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast), Gear | 120 | 86.2 |
-| comparator | 83 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow, the nominal at tt, slow and fast), Gear | 52 | 72.3 |
-| modulator | 9 | 144 clocks | 198 to 304 | 38.1 |
-| model_agreement | 15 | three transistor runs of 272 clocks (455 to 490 s each) and their block decks | 126 | 31.6 |
-| decision | 4 | a seven-step threshold search of both comparators, then 12 timed clocks (tt, slow, fast, slow at 85 C) | 143 | 9.5 |
-| idle | 1 | 272 clocks | 427 | 7.1 |
-| startup | 3 | 1 us ramp and 48 clocks | 80 | 4.0 |
-| comparator_memory | 3 | ten bisection steps of 13 clocks | 72 | 3.6 |
-| int1_step, int2_step, adder_step | 9 | a step sequence | 16 to 46 | 5.0 |
-| model_sndr | 4 | four block decks | 40 | 2.7 |
-| adder_alone, comparator_alone | 2 | their own configurations | 4 and 11 | 0.3 |
-| total | | | | 260.3 |
+| comparator_adder | 43 | 88 to 121 | 121 | 72.6 |
+| comparator | 83 | 34 to 56 | 56 | 60.1 |
+| modulator | 9 | 176 to 268 | 268 | 33.7 |
+| model_agreement | 7 | 14 to 509 | 509 | 26.2 |
+| decision | 4 | 142 to 174 | 174 | 10.8 |
+| idle | 1 | 440 | 440 | 7.3 |
+| startup | 3 | 77 to 110 | 110 | 4.6 |
+| comparator_memory | 3 | 81 to 88 | 88 | 4.2 |
+| int1_step | 3 | 55 to 66 | 66 | 3.1 |
+| model_sndr | 4 | 15 to 53 | 151 | 2.5 |
+| int2_step | 3 | 39 to 48 | 48 | 2.2 |
+| adder_step | 3 | 16 to 20 | 20 | 0.9 |
+| begam_comparator: comparator_alone | 1 | 14 | 14 | 0.2 |
+| begam_adder: adder_alone | 1 | 4 | 4 | 0.1 |
+| total | | | | 228.5 |
 
-The same decks took 465.3 CPU minutes in the CI run of 9459264, eight runs at once on the 8 cores with three tone runs beside them: the load alone moves a run's time by up to a factor of two (a modulator run 425 against 198 to 304 s here, a comparator_adder sample 233 against 120 s), so a CPU total is only comparable at the same load. At 260 CPU minutes CI is still over its aim of 160, and on two cores it would take about 130 minutes of ngspice, over the two-hour limit with the build and the faults; the issue on CI time on the decision path takes that up (doc/failures.md, Simulation time, has the settings tried on this decision path).
-
-The second table is the CI run of 3b4a491, on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on the same kind of machine, nothing else on it; the fault runs are not in it either.
-
-| Bench | Runs | Each run | Seconds a run | CPU minutes |
-|---|---|---|---|---|
-| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast) | 83 | 59.6 |
-| modulator | 9 | 144 clocks | 361 | 54.1 |
-| model_agreement | 3 | 272 clocks and five block decks | 853 | 42.6 |
-| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 29 | 39.5 |
-| idle | 1 | 272 clocks | 557 | 9.3 |
-| int1_step, int2_step, adder_step | 9 | a step sequence | 23 to 83 | 8.5 |
-| startup | 3 | 1 us ramp and 48 clocks | 102 | 5.1 |
-| model_sndr | 1 | five block decks | 199 | 3.3 |
-| adder_alone, comparator_alone | 2 | their own configurations | 5 and 11 | 0.3 |
-| total | | | | 222.2 |
-
-That run ended with exit 0 in 7774 s (2 h 10 min), 9.6 minutes over CI's two-hour limit: SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows, 4 of 4 faults, signoff/pending empty, and every figure of the begam report the same as in the CI run of a25b0e7 but the four comparator_adder rows, which the one-transient search moved (threshold_error_adder 17.478 to 17.228 mV, threshold_error_adder_mismatch 50.285 to 50.338 mV, threshold_cm_below 48.213 to 48.26 mV, threshold_cm_above 40.22 to 41.32 mV at slow; doc/failures.md, Simulation time). The modulator and agreement runs gave the same codes as in that run.
-
-The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 CPU minutes. Load alone moves the figures: the decks that did not change ran 8 to 18 % faster with two runs at once (a modulator run 442 against 361 s, a comparator sample 32 against 29 s), so of the 48 minutes saved, the comparator_adder search in one transient (117 against 83 s a sample) and the start-up deck on trapezoidal integration (204 against 102 s a run) account for 29.5, part of that from the lighter load too (side by side, 17 % and 43 % fewer Newton iterations), and the rest comes from the lighter load. The total is still above the 160 CPU minutes of the aim, and the modulator-level decks (modulator, idle, agreement: 106 CPU minutes) hold it up: looser solver settings took a quarter to a third off their runs but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). The agreement's transistor run (629 to 733 s in this run) is still over the 12 CPU minutes that one run may take at -0.5 FS.
+The total is 228.5 CPU minutes against the aim of 160, and no run took over 12: the longest is the agreement at -0.5 FS, whose command also made the block runs for all three levels (509 s of transistor run and 135 s of block runs, 10.7 CPU minutes; the table counts the block runs apart). The quantizer decks hold it up: comparator_adder and comparator take 133 of the 228 minutes on Gear, which they run against the solver stops, where trapezoidal integration took 83 and 29 s a run in the two-core CI run of 3b4a491 against 88 to 121 and 34 to 56 s here; a command bench that runs them on trapezoidal integration and again on Gear only where a run stops is the next step (doc/failures.md, Simulation time). The settings tried on the way, and how each moved the figures, are in doc/failures.md (Simulation time), with the runs of earlier commits.
 
 ## The modulator on a tone
 
@@ -118,12 +102,12 @@ SNDR lies within the model's spread at all three; the code shares lie just outsi
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run of 9459264 (above), by the row named here with its figure from that run.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Every one was caught in the CI run of 0ae33ae (CI time, above), by the row named here with its figure from that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | int1_reset_gates_swapped | int1's virtual-ground reset gates on the wrong phases | int1_overshoot (279 to 378 %: its step moves under 0.001 FS, so the retention rows have no value) |
-| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (33.0 dB at slow) |
+| int1_integrating_cap_halved | int1's integrating capacitors drawn at 8 Cu | peak_sndr (33.1 dB at slow) |
 | int2_integrating_cap_halved | int2's integrating capacitors drawn at 2 Cu | int2_gain (own row): int2_step's corrected step gain 0.905 to 0.931 at the three corners, against 0.45 to 0.55; peak_sndr had not caught it in the CI run of ec79d14 (its model peaked at 72.6 dB at -4 dBFS at slow) |
 | sinc3_comb_double_delay | the decimator's second comb two samples deep | decimator_bench |
 | reference_gates_crossed | the comparator's reference gate tracks crossed in the layout | LVS of begam_comparator |

@@ -107,6 +107,31 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 
 On the decision path (commit f58c15f), two settings of the modulator-level decks were tried again for CI time, each on copies of the same tree, several runs at once on the 8 cores. Gear at reltol 3e-3 (the tone deck's setting then) on the modulator deck at tt, -0.5 and +0.5 FS, reached 17.6 to 19.3 us in 13 minutes, about 20 s a clock against 1.5 s on trapezoidal integration at the same load, and 8.6 s a clock with trtol 14 and a 100 ns maximum step; the runs were stopped there, and Gear stays off these decks. A 100 ns maximum step alone (trapezoidal, reltol 3e-3, xmu 0.45 kept) gave the same 128 codes as the CI run of 9459264 in all nine modulator runs, exact means and the analog power within 0.03 uW, in 177 to 266 s a run with eight runs on the machine, but moved adder_cm_error by up to 1.6 mV (fast, +0.5 FS: 23.88 against 25.49 mV; slow, -0.5 FS: 19.52 against 20.59 mV; tt, +0.5 FS: 23.62 against 24.36 mV), because the deck reads the adder's output common mode at each strobe between time points that lie up to 100 ns apart in p1. The deck keeps its 10 ns step; a time point forced at each strobe would let the step grow elsewhere, and is not tried yet.
 
+The CI runs before this issue's, as the README gave them until commit 0ae33ae (the fault runs are in none of their CPU totals):
+
+The decks of c8a4f19 took 465.3 CPU minutes in the CI run of 9459264, eight runs at once on the 8 cores with three tone runs beside them: the load alone moves a run's time by up to a factor of two (a modulator run 425 against 198 to 304 s in the CI run of c8a4f19, a comparator_adder sample 233 against 120 s), so a CPU total is only comparable at the same load. At the 260 CPU minutes of c8a4f19 CI was still over its aim of 160, and on two cores it would have taken about 130 minutes of ngspice, over the two-hour limit with the build and the faults; the issue on CI time on the decision path took that up (below).
+
+The CI run of 3b4a491 ran on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on the same kind of machine, nothing else on it:
+
+| Bench | Runs | Each run | Seconds a run | CPU minutes |
+|---|---|---|---|---|
+| comparator_adder | 43 | one transient of 2 + 42 clocks (the nominal at three corners and 40 samples at fast) | 83 | 59.6 |
+| modulator | 9 | 144 clocks | 361 | 54.1 |
+| model_agreement | 3 | 272 clocks and five block decks | 853 | 42.6 |
+| comparator | 81 | 7 runs of 7 clocks and 4 of 2 (80 samples at slow and the nominal at tt) | 29 | 39.5 |
+| idle | 1 | 272 clocks | 557 | 9.3 |
+| int1_step, int2_step, adder_step | 9 | a step sequence | 23 to 83 | 8.5 |
+| startup | 3 | 1 us ramp and 48 clocks | 102 | 5.1 |
+| model_sndr | 1 | five block decks | 199 | 3.3 |
+| adder_alone, comparator_alone | 2 | their own configurations | 5 and 11 | 0.3 |
+| total | | | | 222.2 |
+
+That run ended with exit 0 in 7774 s (2 h 10 min), 9.6 minutes over CI's two-hour limit: SIGNOFF PASS for begam, begam_adder and begam_comparator, 27 of 27 rows, 4 of 4 faults, signoff/pending empty, and every figure of the begam report the same as in the CI run of a25b0e7 but the four comparator_adder rows, which the one-transient search moved (threshold_error_adder 17.478 to 17.228 mV, threshold_error_adder_mismatch 50.285 to 50.338 mV, threshold_cm_below 48.213 to 48.26 mV, threshold_cm_above 40.22 to 41.32 mV at slow; doc/failures.md, Simulation time). The modulator and agreement runs gave the same codes as in that run.
+
+The CI run of a25b0e7 (eight runs at once on 8 cores, 42.2 minutes) took 270.4 CPU minutes. Load alone moves the figures: the decks that did not change ran 8 to 18 % faster with two runs at once (a modulator run 442 against 361 s, a comparator sample 32 against 29 s), so of the 48 minutes saved, the comparator_adder search in one transient (117 against 83 s a sample) and the start-up deck on trapezoidal integration (204 against 102 s a run) account for 29.5, part of that from the lighter load too (side by side, 17 % and 43 % fewer Newton iterations), and the rest comes from the lighter load. The total is still above the 160 CPU minutes of the aim, and the modulator-level decks (modulator, idle, agreement: 106 CPU minutes) hold it up: looser solver settings took a quarter to a third off their runs but stopped runs at vcm, the stops of design review R3, so they wait for the decision path that holds the DAC until both comparators are valid (doc/failures.md, Simulation time). The agreement's transistor run (629 to 733 s in this run) is still over the 12 CPU minutes that one run may take at -0.5 FS.
+
+The CI run of c8a4f19 (four cores, three tone runs on the other four, 72.9 minutes) took 260.3 CPU minutes: comparator_adder 86.2 (43 runs, 107 to 147 s), comparator 72.3 (83, 42 to 62 s), modulator 38.1 (198 to 304 s), model_agreement 31.6 (transistor runs 455 to 490 s, 652 s the longest level with its block runs), decision 9.5, idle 7.1 (427 s), startup 4.0, comparator_memory 3.6, int1_step, int2_step and adder_step 5.0, model_sndr 2.7, adder_alone and comparator_alone 0.3.
+
 On the DAC that waits for its decision (commit 648e573), the settings were tried again for CI time, one at a time, each by `signoff sim` on a copy of the tree, eight to ten runs at once on the 8 cores, with `rusage all` in the later trials and in a copy of the landed deck run beside them, so that Newton iterations compare where seconds at another load do not. The landed modulator deck, run beside them, gave exactly the codes and figures of the CI run of c8a4f19.
 
 - trtol 14 on the modulator, idle and agreement decks (10 ns step kept): the modulator run at tt, -0.5 FS and the agreement's transistor run at the same level both stopped with "timestep too small" at vcm at 19.318 us (clock 49; the two decks take the same path up to there). The seven other modulator runs gave the same 128 codes in 151 to 195 s, the idle run 0 FS in 294 s, and the two other agreement runs the same 256 codes in 292 and 337 s (455 to 490 s in the CI run of c8a4f19 at another load). Not kept: a stopped run fails its row.
@@ -116,6 +141,10 @@ On the DAC that waits for its decision (commit 648e573), the settings were tried
 - comparator_adder at reltol 1e-3 (from 5e-4), still Gear: side by side, nominal at tt, slow and fast, 101130 to 107477 iterations against 132609 to 136055 (23 % fewer) and 104 to 116 s against 134 to 142 s. threshold_error_mv moved by at most 0.09 mV at the three corners, the common-mode figures by at most 0.30 mV (threshold_cm_above at slow 41.49 against 41.35 mV, threshold_cm_below 61.87 against 62.17). Of the 40 samples at fast, 37 read every figure within 0.15 mV of the CI run of c8a4f19 and three moved by one bisection step (samples 39, 27 and 32 by 0.88, 1.14 and 1.17 mV); the mismatch row's worst went from 44.04 to 45.21 mV (sample 32, the sample that trapezoidal integration had stopped). No run stopped. Kept: a bisection reads a threshold to within 0.65 mV, so one step is the search's own resolution.
 - The comparator bench at reltol 1e-3 (from 5e-4), still Gear: the nominal at slow took 36.3 s against 45.1 s, two runs at once side by side. Over its 81 runs at slow (the nominal and 40 samples at 0 and at 85 C) six moved one threshold by one 1 mV bisection step (the nominal's lower threshold -199.5 to -200.5 mV), the worst threshold error stayed 46.5 mV (sample 40 at 85 C) and the worst decision time read 11.503 against 11.572 ns (sample 30 at 0 C); the decision times lie 0.02 to 0.09 ns lower, and by up to 0.24 ns where a threshold, and with it the 2 mV overdrive, moved a step. No run stopped. Kept, as the step is the search's resolution: at trapezoidal integration a move of 0.33 ns had kept the deck at 5e-4.
 - The agreement's block runs (int1_step, int2_step, adder_step, the comparator bench, the noise and swing decks) were made at each of its three levels, 167 s of the 622 to 657 s of each level in the CI run of c8a4f19, and all three gave the same parameter file. They are now made once a corner (begam.params.shared_parameters): beside the level runs, in a folder named by a digest of the header without its title and level line, the netlist and every bench file, under a lock, so the first level to reach it makes them and the others read them. At tt, -0.5, 0 and +0.5 FS this gave the same parameter file as the CI run of c8a4f19 at every level and 256 same codes at each.
+
+CI on a clean clone of 0ae33ae with these changes, restricted to two cores with nothing else on the machine (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), exited 0 in 2 h 8 min (7699 s), 8 minutes over the two-hour limit, with 228.5 CPU minutes of ngspice against the 222.2 of the CI run of 3b4a491 on the same two cores (the README, CI time, has its table). The changes saved less than they would have at the load of their trials: a comparator run took 34 to 56 s and a comparator_adder run 88 to 121 s here, against 42 to 62 s and 107 to 147 s on Gear at reltol 5e-4 in the CI run of c8a4f19 with seven runs on the machine, while the same decks took 29 and 83 s a run on trapezoidal integration at 5e-4 in the two-core run of 3b4a491, before they moved to Gear against the solver stops. Since 3b4a491 the decision and comparator_memory benches (15.0 CPU minutes here) and the nominal comparator runs at slow and fast have been added. In the comparator deck the 7 ns maximum step that its tstep sets holds 333 of about 1930 time points a run (the CI run of 0ae33ae, slow, sample 1 at 0 C), the rest lying in the clock edges and the regeneration; in comparator_adder nine tenths of the 31554 points of a run are under 1 ns.
+
+The next step for the 160 CPU minutes: the quantizer decks on trapezoidal integration at reltol 5e-4 as command benches (branch trap-fallback, a first cut with known-answer tests on a stand-in ngspice, not yet run on the kit): signoff voids a deck's run on any ngspice error, a stop included, so only a command can run the deck again, whole, on its Gear line where trapezoidal integration stops (2 of 80 comparator samples and 1 of 40 comparator_adder samples in the runs of 1fd094b). At the run times of 3b4a491 that would take about 36 CPU minutes off the table, to about 190; the rest has to come from the modulator-level decks, where every looser setting tried so far moved codes or stopped a run.
 
 ## Clock, decoder and DAC drafts
 
