@@ -107,9 +107,9 @@ The CI run of 939bdc5 ended with exit 2 in its unit tests: scripts/watch.py took
 
 On the decision path (commit f58c15f), two settings of the modulator-level decks were tried again for CI time, each on copies of the same tree, several runs at once on the 8 cores. Gear at reltol 3e-3 (the tone deck's setting then) on the modulator deck at tt, -0.5 and +0.5 FS, reached 17.6 to 19.3 us in 13 minutes, about 20 s a clock against 1.5 s on trapezoidal integration at the same load, and 8.6 s a clock with trtol 14 and a 100 ns maximum step; the runs were stopped there, and Gear stays off these decks. A 100 ns maximum step alone (trapezoidal, reltol 3e-3, xmu 0.45 kept) gave the same 128 codes as the CI run of 9459264 in all nine modulator runs, exact means and the analog power within 0.03 uW, in 177 to 266 s a run with eight runs on the machine, but moved adder_cm_error by up to 1.6 mV (fast, +0.5 FS: 23.88 against 25.49 mV; slow, -0.5 FS: 19.52 against 20.59 mV; tt, +0.5 FS: 23.62 against 24.36 mV), because the deck reads the adder's output common mode at each strobe between time points that lie up to 100 ns apart in p1. The deck keeps its 10 ns step; a time point forced at each strobe would let the step grow elsewhere, and is not tried yet.
 
-The CI runs before this issue's, as the README gave them until commit 0ae33ae (the fault runs are in none of their CPU totals):
+The CI runs up to c8a4f19, as the README gave them until commit 0ae33ae (the fault runs are in none of their CPU totals):
 
-The decks of c8a4f19 took 465.3 CPU minutes in the CI run of 9459264, eight runs at once on the 8 cores with three tone runs beside them: the load alone moves a run's time by up to a factor of two (a modulator run 425 against 198 to 304 s in the CI run of c8a4f19, a comparator_adder sample 233 against 120 s), so a CPU total is only comparable at the same load. At the 260 CPU minutes of c8a4f19 CI was still over its aim of 160, and on two cores it would have taken about 130 minutes of ngspice, over the two-hour limit with the build and the faults; the issue on CI time on the decision path took that up (below).
+The decks of c8a4f19 took 465.3 CPU minutes in the CI run of 9459264, eight runs at once on the 8 cores with three tone runs beside them: the load alone moves a run's time by up to a factor of two (a modulator run 425 against 198 to 304 s in the CI run of c8a4f19, a comparator_adder sample 233 against 120 s), so a CPU total is only comparable at the same load. At the 260 CPU minutes of c8a4f19 CI was still over its aim of 160, and on two cores it would have taken about 130 minutes of ngspice, over the two-hour limit with the build and the faults; the trials below took that up.
 
 The CI run of 3b4a491 ran on a clean clone restricted to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME), so two runs at once on the same kind of machine, nothing else on it:
 
