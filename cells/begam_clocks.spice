@@ -7,8 +7,8 @@
 *   fast     0.063 - 0.089     0.091 - 0.211           0.038             0.123             0.409
 * Delays are 50% to 50% from the input phase, skew is between pNt and pNb, edges are 10-90%.
 * Every pNt follows pN (polarity 1), every pNb and clkc are inverted (-1) at all three corners.
-* The complements lag by up to 0.24 ns at slow, well inside the 1.5 ns between each phase and its
-* delayed copy.
+* The complements lag by up to 0.24 ns at slow, well inside the 1.5 ns by which each delayed phase
+* falls after its phase; the two rise together, so a delayed phase is not a delayed copy.
 .subckt begam_clocks p1 p1d p2 p2d p2r
 + p1t p1b p1dt p1db p2t p2b p2dt p2db p2rt p2rb clkc vddd vss
 

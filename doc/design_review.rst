@@ -217,3 +217,8 @@ Landing of the whole specification
      - open
      - datasheet sections
      - no
+   * - R12. The datasheet gave no phase timing; delayed phases that rise late lose the integrators' state
+     - major
+     - Clock phases table: p1d and p2d rise with p1 and p2, fall 1.5 ns later
+     - the datasheet; benches/phases.spice
+     - yes

@@ -9,7 +9,7 @@ begam is a second-order, feedforward, 1.5-bit switched-capacitor delta-sigma mod
 |---|---|---|---|
 | inp, inn | in | vdd | differential input; FS is VDD peak differential |
 | vcm | in | vdd | common mode, VDD/2, decoupled inside the IP |
-| p1, p1d, p2, p2d, p2r | in | vddd | non-overlapping phases at 2.56 MHz |
+| p1, p1d, p2, p2d, p2r | in | vddd | clock phases at 2.56 MHz, timed as in Clock phases below |
 | code_du, code_dd | out | vddd | three-level code: +1 (du), 0 (neither), -1 (dd) |
 | clk | in | vddd | decimator clock, the p1 phase |
 | rst_n | in | vddd | decimator reset, synchronous, active low |
@@ -17,6 +17,18 @@ begam is a second-order, feedforward, 1.5-bit switched-capacitor delta-sigma mod
 | vdd, vddd, vss | supply |  | analog and reference supply, logic supply, ground |
 
 The analog ports belong to begam_modulator (netlist/begam_modulator.spice) and the logic ports to begam_sinc3 (rtl/begam_sinc3.sv). FS is the peak differential feedback level, VDD - GND.
+
+## Clock phases
+
+| Phase | Rises at (ns) | Falls at (ns) | Timing |
+|---|---|---|---|
+| p1 | 0 | 170 | rises 1.5 ns after p2d falls |
+| p1d | 0 | 171.5 | rises with p1, falls 1.5 ns after it; the comparators strobe on its falling edge |
+| p2 | 173 | 387.625 | rises 1.5 ns after p1d falls |
+| p2d | 173 | 389.125 | rises with p2, falls 1.5 ns after it |
+| p2r | 213 | 387.625 | rises 40 ns after p2, falls with it |
+
+Times are within one 390.625 ns period (2.56 MHz), each at the start of a 1 ns edge at the source. Every bench that clocks the integrators makes the phases so (benches/phases.spice), each from 50 Ohm through a kit sg13g2_buf_2. p1d and p2d must not rise after p1 and p2, because each integrating capacitor stays on its output until its delayed phase rises while the auto-zero switch closes on the undelayed one, so a late rising edge loses the integrators' state.
 
 ## Operating conditions
 
